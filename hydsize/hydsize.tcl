@@ -1,0 +1,99 @@
+package require Tcl 8.6
+package provide hydsize 0.1
+
+namespace eval hydsize {
+    variable here [file dirname [file normalize [info script]]]
+}
+
+foreach part {numbers targets tech characterise model solve pattern write} {
+    source [file join $hydsize::here $part.tcl]
+}
+
+# Kit names map to their tech file in hydsize/tech.
+proc hydsize::tech_name {kit} {
+    switch -- $kit {
+        ihp-sg13g2 {return sg13g2}
+    }
+    error "kit $kit is not one that hydsize knows (known: ihp-sg13g2)"
+}
+
+proc hydsize::kit_models {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so kit $kit cannot be found"
+    }
+    set models [file join $::env(PDK_ROOT) $kit libs.tech ngspice]
+    if {![file isdirectory [file join $models models]]} {
+        error "kit $kit is not on this machine: no [file join $models models]"
+    }
+    return $models
+}
+
+proc hydsize::usage {} {
+    return "usage: hydsize characterise ?--kit KIT? ?--out FILE?
+       hydsize size TARGETS ?--kit KIT? ?--tech FILE? ?--out FILE?
+       hydsize write ?--sizing FILE? ?--out DIR?"
+}
+
+# Options of the form --name value, with defaults.
+proc hydsize::options {words defaults} {
+    set options $defaults
+    set rest {}
+    while {[llength $words]} {
+        set words [lassign $words word]
+        if {[string match --* $word]} {
+            set name [string range $word 2 end]
+            if {![dict exists $defaults $name]} {error "unknown option $word"}
+            if {![llength $words]} {error "option $word needs a value"}
+            set words [lassign $words value]
+            dict set options $name $value
+        } else {
+            lappend rest $word
+        }
+    }
+    list $options $rest
+}
+
+proc hydsize::main {root argv} {
+    if {[catch {hydsize::dispatch $root $argv} message]} {
+        puts stderr "hydsize: $message"
+        return 1
+    }
+    return 0
+}
+
+proc hydsize::dispatch {root argv} {
+    set argv [lassign $argv command]
+    switch -- $command {
+        characterise {
+            lassign [options $argv [list kit ihp-sg13g2 out {} work [file join $root build characterise]]] opts rest
+            if {[llength $rest]} {error "characterise takes no file: $rest"}
+            set kit [dict get $opts kit]
+            set out [dict get $opts out]
+            if {$out eq {}} {set out [file join $root hydsize tech [tech_name $kit].tcl]}
+            characterise::run $kit $out [dict get $opts work]
+        }
+        size {
+            lassign [options $argv [list kit ihp-sg13g2 tech {} out [file join $root design bgr sizing.tcl]]] opts rest
+            if {[llength $rest] != 1} {error "size takes one target table\n[usage]"}
+            set kit [dict get $opts kit]
+            set techFile [dict get $opts tech]
+            if {$techFile eq {}} {
+                kit_models $kit
+                set techFile [file join $root hydsize tech [tech_name $kit].tcl]
+            }
+            set targets [targets::read [lindex $rest 0]]
+            set tech [tech::load $techFile $kit]
+            set sizes [solve::size $targets $tech]
+            solve::report $sizes $tech
+            solve::save $sizes [dict get $opts out] [lindex $rest 0] $techFile
+        }
+        write {
+            lassign [options $argv [list sizing [file join $root design bgr sizing.tcl] out [file join $root design bgr]]] opts rest
+            if {[llength $rest]} {error "write takes no file: $rest"}
+            write::cells [dict get $opts sizing] [dict get $opts out]
+        }
+        default {
+            error [usage]
+        }
+    }
+}
