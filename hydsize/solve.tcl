@@ -1,8 +1,12 @@
 namespace eval hydsize::solve {
     variable sizes_n {8 24}
     variable q_side {8 3 24 5}
-    variable pitch_x 1.8     ;# rppd unit pitch across a row, um
-    variable pitch_y 8.0     ;# row pitch beyond the unit length, um
+    # rppd array as drawn by layout/bgr_r.tcl, um
+    variable pitch_x 1.32          ;# unit pitch across a row
+    variable pitch_y_base 0.56     ;# row pitch beyond the unit length
+    variable pitch_y_group 1.26    ;# and per group, for its tracks
+    variable margin_x 8.8          ;# edge columns
+    variable margin_y 4.1
     variable ratio_tolerance 0.001   ;# 0.1% of k tilts vref by about 1.3 ppm/C
 }
 
@@ -148,8 +152,6 @@ proc hydsize::solve::input_gain {solutions n} {
 # Rows of the resistor array for the squarest outline; a group of odd count
 # needs an odd number of rows.
 proc hydsize::solve::rows {counts length} {
-    variable pitch_x
-    variable pitch_y
     set odd 0
     dict for {group count} $counts {if {$count % 2} {set odd 1}}
     set total 0
@@ -164,9 +166,13 @@ proc hydsize::solve::rows {counts length} {
 
 proc hydsize::solve::aspect {counts length rows} {
     variable pitch_x
-    variable pitch_y
+    variable pitch_y_base
+    variable pitch_y_group
+    variable margin_x
+    variable margin_y
     lassign [hydsize::pattern::shape $counts $rows] rows cols
-    set ratio [expr {(($cols + 2) * $pitch_x) / ($rows * ($length + $pitch_y))}]
+    set pitch_y [expr {$length + $pitch_y_base + $pitch_y_group * [dict size $counts]}]
+    set ratio [expr {(($cols + 2) * $pitch_x + $margin_x) / ($rows * $pitch_y + $margin_y)}]
     expr {abs(log($ratio))}
 }
 

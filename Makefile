@@ -1,0 +1,74 @@
+KIT       ?= ihp-sg13g2
+PDK_ROOT  ?= /opt/pdk
+MODELS    := $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models
+XSCHEMRC  := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/$(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
+export PDK_ROOT KLAYOUT_PATH
+
+BUILD     := build
+TECH      := hydsize/tech/sg13g2.tcl
+SIZING    := design/bgr/sizing.tcl
+CELLS     := bgr_q bgr_r
+HYDSIZE   := bin/hydsize $(wildcard hydsize/*.tcl)
+
+# xschem writes its history under HOME, which may be empty in CI
+XSCHEM    := HOME=$(CURDIR)/$(BUILD)/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+             --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all characterise size schematics netlist devices layout test signoff clean
+
+all: layout
+
+# DEVICE CHARACTERISATION
+characterise: $(TECH)
+$(TECH): hydsize/characterise.tcl $(MODELS)/cornerHBT.lib $(MODELS)/sg13g2_hbt_mod.lib \
+         $(MODELS)/cornerRES.lib $(MODELS)/resistors_mod.lib
+	bin/hydsize characterise --kit $(KIT) --out $@
+
+# SIZING
+size: $(SIZING)
+$(SIZING): targets/bgr.targets $(TECH) $(HYDSIZE)
+	bin/hydsize size targets/bgr.targets --kit $(KIT) --out $@
+
+# SCHEMATICS AND NETLISTS
+schematics: $(CELLS:%=design/bgr/%.sch)
+design/bgr/bgr_q.sch design/bgr/bgr_r.sch &: $(SIZING) $(HYDSIZE)
+	bin/hydsize write --sizing $(SIZING) --out design/bgr
+
+netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
+$(BUILD)/netlist/%.spice: design/bgr/%.sch
+	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem
+	$(XSCHEM) -o $(CURDIR)/$(BUILD)/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# DEVICE GDS FROM THE KIT PCELLS
+devices: $(BUILD)/devices/npn13G2.gds $(BUILD)/devices/rppd_unit.gds
+$(BUILD)/devices/npn13G2.gds: layout/npn_pcell.py
+	@mkdir -p $(BUILD)/devices
+	klayout -zz -r layout/npn_pcell.py -rd out=$@
+
+$(BUILD)/devices/rppd_unit.gds: layout/rppd_pcell.py $(SIZING)
+	@mkdir -p $(BUILD)/devices
+	klayout -zz -r layout/rppd_pcell.py -rd sizing=$(SIZING) -rd out=$@
+
+# LAYOUT
+layout: netlist $(CELLS:%=$(BUILD)/layout/%.gds)
+$(BUILD)/layout/bgr_q.gds: layout/bgr_q.tcl $(SIZING) $(BUILD)/devices/npn13G2.gds
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_q.tcl < /dev/null
+
+$(BUILD)/layout/bgr_r.gds: layout/bgr_r.tcl $(SIZING) $(BUILD)/devices/rppd_unit.gds
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_r.tcl < /dev/null
+
+# TESTS AND SIGN-OFF
+test: layout
+	tclsh tests/hydsize/all.tcl
+	signoff run signoff/bgr.toml
+
+signoff: layout
+	signoff run signoff/bgr.toml
+
+clean:
+	rm -rf $(BUILD) spec
