@@ -85,7 +85,7 @@ proc hydsize::characterise::simulate {models folder deck} {
     close $handle
     if {$status} {error "ngspice failed in $folder: $message"}
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error|transient op|stepping failed|iteration limit|too small} $line]} {
+        if {[regexp -nocase {^\s*error|transient op|could not be simulated|iteration limit|too small} $line]} {
             error "ngspice in $folder: $line"
         }
     }
