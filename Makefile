@@ -63,9 +63,12 @@ $(BUILD)/layout/bgr_r.gds: layout/bgr_r.tcl $(SIZING) $(BUILD)/devices/rppd_unit
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_r.tcl < /dev/null
 
 # TESTS AND SIGN-OFF
+# The suite and sign-off both run, so one failing does not hide the other.
 test: layout
-	tclsh tests/hydsize/all.tcl
-	signoff run signoff/bgr.toml
+	@status=0; \
+	tclsh tests/hydsize/all.tcl || status=1; \
+	signoff run signoff/bgr.toml || status=1; \
+	exit $$status
 
 signoff: layout
 	signoff run signoff/bgr.toml

@@ -1,0 +1,74 @@
+# bgr and hydsize
+
+`bgr` is a low-noise current-mode bandgap reference on IHP SG13G2. It gives vref near 800 mV from a 1.2 V supply (1.08 V to 1.32 V). The topology follows the thesis "Bandgap reference and Low Dropout Regulators (LDOs) for sensors and IoT systems in deep sub-micron CMOS technologies", sections 3.2 to 3.4. `hydsize` is the Tcl tool that sizes it. It characterises the kit's devices in ngspice, solves the core from a target table, writes the sizes into the xschem schematics, and prints its predicted figures.
+
+The specification is `signoff/bgr.limits.toml`, a copy of the locked file. Open items stand in `signoff/pending`, which CI prints.
+
+## Set-up
+
+On a fresh machine of the project's kind, from the repository root:
+
+```
+make          # characterise (when the kit or the script changed), size, write, netlist, lay out
+make test     # hydsize's tcltest suite, then signoff run signoff/bgr.toml
+```
+
+`.ci/run` installs what is missing and runs both.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 with tcllib and tcltest | hydsize and its tests |
+| ngspice | device characterisation and test runs |
+| xschem | netlists of the schematics, in batch |
+| KLayout | the kit's PCells (npn13G2, rppd) as GDS |
+| Magic | the cell layouts |
+| signoff | the project's sign-off: DRC, LVS, extraction, specification rows and planted faults |
+| IHP SG13G2 kit | under `$PDK_ROOT` (default /opt/pdk) |
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`.
+
+## hydsize
+
+```
+bin/hydsize characterise [--kit ihp-sg13g2] [--out hydsize/tech/sg13g2.tcl]
+bin/hydsize size targets/bgr.targets [--kit ihp-sg13g2] [--out design/bgr/sizing.tcl]
+bin/hydsize write [--sizing design/bgr/sizing.tcl] [--out design/bgr]
+```
+
+`characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners. It writes `hydsize/tech/sg13g2.tcl`. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch` and `design/bgr/bgr_r.sch` from it. All three generated files are committed.
+
+The target table has one row a quantity, `name value unit`, with plain decimal numbers.
+
+| Row | Unit | Range | Meaning |
+|---|---|---|---|
+| vref | mV | over 600, under 1000 | output voltage |
+| vdd_min | V | over 0.8, under 2.0 | lowest supply |
+| i_branch | uA | over 0, at most 5 | each core branch at 27 C |
+| alpha | ratio | over 0, at most 1 | output branch over core branch |
+| tmin, tmax | C | -40 to 125, tmin below tmax | temperature range |
+| unit_l_min, unit_l_max | um | 0.5 to 100 | rppd unit length range |
+| pair_vgs | V | over 0, under 1 | VGS of an nmos input pair in weak inversion |
+| tail_knee | V | over 0, under 0.5 | knee of the amplifier's tail |
+| pmos_vsg | V | over 0, under 1 | VSG of a pmos input pair |
+
+The solver works in these steps.
+
+- One dVBE model, VT ln N times the characterised emission correction, is used everywhere.
+- For N of 8 and 24, k = R2/R1 comes from Eq. 3.18 at the middle of the range. VBG0 and eta are fitted to the characterised VBE, and the PTAT term is T0 times the model's slope.
+- Q1 carries dVBE/R1, so R1 and the diode current are iterated until R1 and Rout move by less than one unit.
+- Rout follows from Eq. 3.24.
+- The tap ratio is 1 (an nmos pair at vx and vy) where Eq. 3.26 holds at tmax on every hbt corner, else 0.5.
+- N is the one with the lower gain from the amplifier input to vref.
+- Resistors are rounded to whole rppd units. R1 and each part of R2 take even counts, so the array stays point-symmetric.
+- vref and the box drift are predicted again from the rounded values.
+
+## Layout
+
+`layout/npn_pcell.py` and `layout/rppd_pcell.py` write the kit's PCells as GDS. `layout/bgr_q.tcl` and `layout/bgr_r.tcl` are Magic scripts that read them after `gds readonly true`, place and route the arrays from `design/bgr/sizing.tcl`, and write `build/layout/*.gds`. No GDS is committed.
+
+| Cell | Ports | Holds |
+|---|---|---|
+| bgr_q | vy, vq2, vss | Q1 at the centre of a 5 x 5 npn13G2 array (3 x 3 for N = 8), Q2 around it, a ring of dummies |
+| bgr_r | vx, vy, vq2, vo, vss (vtx, vty at t < 1) | R1, both R2 and Rout as one point-symmetric rppd array, a dummy at both ends of every row |
