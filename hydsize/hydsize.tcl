@@ -28,6 +28,35 @@ proc hydsize::kit_models {kit} {
     return $models
 }
 
+# A generated file of 'set name(key) value' lines, read in a safe child
+# interpreter so that it can only set values, as a dict.
+proc hydsize::read_array {path name} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set child [interp create -safe]
+    if {[catch {$child eval $text} message]} {
+        interp delete $child
+        error "$path: $message"
+    }
+    set values [dict create]
+    foreach key [$child eval [list array names $name]] {
+        dict set values $key [$child eval [list set ${name}($key)]]
+    }
+    interp delete $child
+    return $values
+}
+
+# Written whole or not at all.
+proc hydsize::save_lines {path lines} {
+    file mkdir [file dirname $path]
+    set handle [open $path.new w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $path.new $path
+    puts "hydsize: wrote $path"
+}
+
 proc hydsize::usage {} {
     return "usage: hydsize characterise ?--kit KIT? ?--out FILE?
        hydsize size TARGETS ?--kit KIT? ?--tech FILE? ?--out FILE?

@@ -272,10 +272,5 @@ proc hydsize::solve::save {sizes path targetsFile techFile} {
     lappend lines "set sizing(r_pattern) \{"
     foreach row [dict get $sizes r_pattern] {lappend lines "    \{$row\}"}
     lappend lines "\}"
-    file mkdir [file dirname $path]
-    set handle [open $path.new w]
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $path.new $path
-    puts "hydsize: wrote $path"
+    hydsize::save_lines $path $lines
 }

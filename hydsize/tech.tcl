@@ -5,19 +5,7 @@ proc hydsize::tech::load {path kit} {
     if {![file readable $path]} {
         error "$path: no tech file; run 'hydsize characterise --kit $kit' first"
     }
-    set child [interp create -safe]
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    if {[catch {$child eval $text} message]} {
-        interp delete $child
-        error "$path: $message"
-    }
-    set tech [dict create]
-    foreach key [$child eval {array names tech}] {
-        dict set tech $key [$child eval [list set tech($key)]]
-    }
-    interp delete $child
+    set tech [hydsize::read_array $path tech]
 
     foreach key {kit temps currents rppd,w} {
         if {![dict exists $tech $key]} {error "$path: tech($key) is missing"}

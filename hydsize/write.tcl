@@ -15,19 +15,7 @@ namespace eval hydsize::write {
 
 proc hydsize::write::load_sizing {path} {
     if {![file readable $path]} {error "$path: no sizing file; run 'hydsize size' first"}
-    set child [interp create -safe]
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    if {[catch {$child eval $text} message]} {
-        interp delete $child
-        error "$path: $message"
-    }
-    set sizing [dict create]
-    foreach key [$child eval {array names sizing}] {
-        dict set sizing $key [$child eval [list set sizing($key)]]
-    }
-    interp delete $child
+    set sizing [hydsize::read_array $path sizing]
     foreach key {n q_side tap unit_w unit_l r1_units r2a_units r2b_units rout_units r_rows r_cols r_pattern} {
         if {![dict exists $sizing $key]} {error "$path: sizing($key) is missing"}
     }
@@ -57,13 +45,7 @@ proc hydsize::write::ports {names} {
 
 proc hydsize::write::save {path lines} {
     variable header
-    file mkdir [file dirname $path]
-    set handle [open $path.new w]
-    puts $handle $header
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $path.new $path
-    puts "hydsize: wrote $path"
+    hydsize::save_lines $path [linsert $lines 0 $header]
 }
 
 # Q1 at the centre of the array, Q2 around it, one ring of dummies outside.
