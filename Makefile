@@ -45,22 +45,28 @@ $(BUILD)/netlist/%.spice: design/bgr/%.sch
 # DEVICE GDS FROM THE KIT PCELLS
 devices: $(BUILD)/devices/npn13G2.gds $(BUILD)/devices/rppd_unit.gds
 $(BUILD)/devices/npn13G2.gds: layout/npn_pcell.py
-	@mkdir -p $(BUILD)/devices
+	@mkdir -p $(BUILD)/devices; rm -f $@
 	klayout -zz -r layout/npn_pcell.py -rd out=$@
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 $(BUILD)/devices/rppd_unit.gds: layout/rppd_pcell.py $(SIZING)
-	@mkdir -p $(BUILD)/devices
+	@mkdir -p $(BUILD)/devices; rm -f $@
 	klayout -zz -r layout/rppd_pcell.py -rd sizing=$(SIZING) -rd out=$@
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 # LAYOUT
+# Magic can end with status 0 after a script error, so the old GDS is removed
+# first and the new one must exist.
 layout: netlist $(CELLS:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/bgr_q.gds: layout/bgr_q.tcl $(SIZING) $(BUILD)/devices/npn13G2.gds
-	@mkdir -p $(BUILD)/layout
+	@mkdir -p $(BUILD)/layout; rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_q.tcl < /dev/null
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 $(BUILD)/layout/bgr_r.gds: layout/bgr_r.tcl $(SIZING) $(BUILD)/devices/rppd_unit.gds
-	@mkdir -p $(BUILD)/layout
+	@mkdir -p $(BUILD)/layout; rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bgr_r.tcl < /dev/null
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 # TESTS AND SIGN-OFF
 # The suite and sign-off both run, so one failing does not hide the other.
