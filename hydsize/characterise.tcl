@@ -69,6 +69,7 @@ proc hydsize::characterise::simulate {models folder deck} {
     file mkdir $folder
     set spiceinit [open [file join $folder .spiceinit] w]
     puts $spiceinit "set num_threads=1"
+    puts $spiceinit "set rndseed=1"
     puts $spiceinit "osdi '[file join $models osdi r3_cmc.osdi]'"
     close $spiceinit
     set handle [open [file join $folder run.sp] w]

@@ -28,4 +28,15 @@ test fit-line {the head and body of a resistor from a straight line} -body {
     lmap value [hydsize::characterise::line_fit {5 10 20} {2650 5150 10150}] {format %.1f $value}
 } -result {500.0 150.0}
 
+# 500 ohm/um at 27 C over 0.5 um is 250 ohm/sq. A body at 496.65 ohm/um at
+# -40 C and 503.65 ohm/um at 100 C has a tc1 of 100 ppm/K.
+test sheet {sheet resistance and tc1 of the body} -setup {
+    set saved $hydsize::characterise::temps
+    set hydsize::characterise::temps {-40 27 100}
+} -body {
+    lmap value [hydsize::characterise::sheet {496.65 500 503.65}] {format %.1f $value}
+} -cleanup {
+    set hydsize::characterise::temps $saved
+} -result {250.0 100.0}
+
 cleanupTests
