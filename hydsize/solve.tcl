@@ -38,7 +38,7 @@ proc hydsize::solve::core {targets tech n} {
             [hydsize::model::kelvins $middle] $ptat0]
         set vbe27 [hydsize::model::vbe $tech typ 27 $ic1]
         set newR1 [expr {($dvbe27 + $vbe27 / $k) / $branch}]
-        set newRout [expr {$vref / ($alpha * $branch)}]
+        set newRout [expr {$vref * $k * $newR1 / ($alpha * ($vbe27 + $k * $dvbe27))}]   ;# Eq. 3.24
         set moved [expr {abs($newR1 - $r1) < $smallest && abs($newRout - $rout) < $smallest}]
         set r1 $newR1
         set rout $newRout
