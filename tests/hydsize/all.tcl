@@ -18,7 +18,12 @@ set passed 0
 set failed 0
 set missed {}
 set broken {}
-foreach file [lsort [glob -directory $here *.test]] {
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {![llength $files]} {
+    puts "no test file in $here"
+    incr failed
+}
+foreach file $files {
     set output [file join [file dirname $here] .. build tests [file rootname [file tail $file]].out]
     file mkdir [file dirname $output]
     catch {exec [info nameofexecutable] $file -verbose e >& $output}
@@ -31,6 +36,11 @@ foreach file [lsort [glob -directory $here *.test]] {
         incr failed
         lappend broken [file tail $file]
         continue
+    }
+    if {$total == 0} {
+        puts "[file tail $file]: ran no test"
+        incr failed
+        lappend broken [file tail $file]
     }
     if {$skip} {
         puts "[file tail $file]: $skip skipped, which the suite does not allow"

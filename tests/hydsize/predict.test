@@ -22,6 +22,7 @@ proc simulated {hbt res celsius} {
     if {[llength $rows] != 1} {error "no operating point at $hbt, $res, $celsius C"}
     lassign [lindex $rows 0] vref offset
     if {abs($offset) > 1e-4} {error "the ideal loop did not close: vx - vy = $offset V"}
+    if {$vref < 0.6 || $vref > 1.0} {error "not the live operating point: vref = $vref V"}
     return $vref
 }
 
