@@ -114,11 +114,22 @@ proc hydsize::model::vref {tech sizes hbt res celsius} {
 
 # Box drift in ppm/C over tmin to tmax in 1 C steps, against vref at 27 C.
 proc hydsize::model::drift {tech sizes hbt res tmin tmax} {
-    set values {}
+    box_drift [list hydsize::model::vref $tech $sizes $hbt $res] $tmin $tmax
+}
+
+# The box method on any vref, given as a command prefix that takes a
+# temperature in C.
+proc hydsize::model::box_drift {vrefCommand tmin tmax} {
     set steps [expr {int(round($tmax - $tmin))}]
-    for {set step 0} {$step <= $steps} {incr step} {
-        lappend values [vref $tech $sizes $hbt $res [expr {$tmin + $step}]]
+    if {$steps < 1 || abs($tmin + $steps - $tmax) > 1e-9} {
+        error "the box from $tmin to $tmax C is not a whole number of 1 C steps"
     }
+    set values {}
+    for {set step 0} {$step <= $steps} {incr step} {
+        lappend values [{*}$vrefCommand [expr {$tmin + $step}]]
+    }
+    set at27 [{*}$vrefCommand 27]
+    hydsize::numbers::positive "vref at 27 C" $at27
     set spread [expr {[hydsize::numbers::greatest $values] - [hydsize::numbers::smallest $values]}]
-    expr {1e6 * $spread / ([vref $tech $sizes $hbt $res 27] * ($tmax - $tmin))}
+    expr {1e6 * $spread / ($at27 * ($tmax - $tmin))}
 }

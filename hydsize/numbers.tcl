@@ -40,22 +40,28 @@ proc hydsize::numbers::least {candidates costProc} {
     return $best
 }
 
+# Both refuse a value that is not a finite number, whatever its place, so a
+# NaN or a word never wins by the order of comparison.
 proc hydsize::numbers::greatest {values} {
-    if {![llength $values]} {error "no value to take the greatest of"}
-    set top [lindex $values 0]
-    foreach value $values {
-        if {$value > $top} {set top $value}
-    }
-    return $top
+    extreme $values greatest
 }
 
 proc hydsize::numbers::smallest {values} {
-    if {![llength $values]} {error "no value to take the least of"}
-    set low [lindex $values 0]
+    extreme $values least
+}
+
+proc hydsize::numbers::extreme {values which} {
+    if {![llength $values]} {error "no value to take the $which of"}
     foreach value $values {
-        if {$value < $low} {set low $value}
+        if {![finite $value]} {error "'$value' is not a finite number, so there is no $which"}
     }
-    return $low
+    set pick [lindex $values 0]
+    foreach value $values {
+        if {($which eq "greatest" && $value > $pick) || ($which eq "least" && $value < $pick)} {
+            set pick $value
+        }
+    }
+    return $pick
 }
 
 # Linear interpolation in a sorted axis; outside it is an error, never a

@@ -39,4 +39,41 @@ test diode-current {Q1 carries dVBE/R1, not the branch current} -setup {
          [near [dict get $core branch] 1.87630e-6 2e-5]
 } -result {1 1 1}
 
+# BOX DRIFT
+# A downward parabola with its top at 20 C, inside the box and away from
+# 27 C: vref = 0.8 V - 1 uV/C^2 (T - 20)^2 from -40 to 100 C.
+#   greatest 0.8 V at 20 C, least 0.8 - 6.4 mV at 100 C, spread 6.4 mV
+#   vref(27) = 0.8 - 49 uV = 0.799951 V
+#   drift = 6.4 mV / (0.799951 V * 140 C) = 57.146 ppm/C
+# A straight line through 0.8 V at 27 C rising 20 uV/C, so 27 C is neither
+# end: spread 20 uV * 140 = 2.8 mV, drift = 2.8 mV / (0.8 V * 140 C) = 25.0.
+proc parabola {celsius} {expr {0.8 - 1e-6 * ($celsius - 20) * ($celsius - 20)}}
+proc slope {celsius} {expr {0.8 + 20e-6 * ($celsius - 27)}}
+proc broken_vref {celsius} {if {$celsius == 50} {return NaN}; return 0.8}
+
+test drift-parabola {box drift of a parabola with its top inside the box} -body {
+    format %.3f [hydsize::model::box_drift parabola -40 100]
+} -result 57.146
+
+test drift-line {box drift of a line where 27 C is no extreme} -body {
+    format %.3f [hydsize::model::box_drift slope -40 100]
+} -result 25.000
+
+test drift-narrow {the box follows tmin and tmax: 0 to 60 C on the line} -body {
+    # spread 20 uV * 60 = 1.2 mV over 0.8 V * 60 C
+    format %.3f [hydsize::model::box_drift slope 0 60]
+} -result 25.000
+
+test drift-nan {a vref that is not a number at one step stops the drift} -body {
+    hydsize::model::box_drift broken_vref -40 100
+} -returnCodes error -match glob -result {*NaN*not a finite number*}
+
+test drift-fraction {a box that is not whole 1 C steps is refused} -body {
+    hydsize::model::box_drift slope -40 99.5
+} -returnCodes error -match glob -result {*not a whole number of 1 C steps}
+
+test drift-empty {a box of no width is refused} -body {
+    hydsize::model::box_drift slope 27 27
+} -returnCodes error -match glob -result {*not a whole number of 1 C steps}
+
 cleanupTests

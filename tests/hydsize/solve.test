@@ -35,6 +35,67 @@ test solve-rounded {whole units keep R2/R1 near k and vref near its target} -bod
          [expr {[dict get $sizes r1_units] % 2}] [expr {[dict get $sizes r2b_units] % 2}]
 } -result {24 1 1 1 0 0}
 
+# CURVED VBE
+# tech_curved follows Eq. 3.7 with VBG0 = 1.15 V and eta = 4 at a constant
+# current. The fit runs on characterised rows only and takes VBE0 at 30 C,
+# itself a row, so it must return both values at any current. A sign
+# error in the curvature term gives eta near -4 and k near half.
+set curved [hydsize::tech::load [file join $cases tech_curved.tcl] ihp-sg13g2]
+
+test fit-curved {VBG0 and eta fitted on a VBE of known curvature} -body {
+    set fits {}
+    foreach current {1e-8 7e-7 3e-6} {
+        lassign [hydsize::model::bandgap_fit $curved typ $current -40 100] vbg0 eta
+        lappend fits [format %.4f $vbg0] [format %.3f $eta]
+    }
+    return $fits
+} -result {1.1500 4.000 1.1500 4.000 1.1500 4.000}
+
+test fit-curved-corner {the fit at hbt wcs, whose VBE is shifted by VT ln(1/0.74)} -body {
+    lmap value [hydsize::model::bandgap_fit $curved wcs 1e-6 -40 100] {format %.4f $value}
+} -result {1.1500 4.0000}
+
+# vref of the unrounded core over temperature, with the resistors as
+# fractional unit counts of a 10 um unit.
+proc unrounded {tech core} {
+    set unit [hydsize::model::unit $tech typ 27 10.0]
+    dict create n [dict get $core n] unit_l 10.0 alpha 0.6 r2a_units 0 \
+        r1_units [expr {[dict get $core r1] / $unit}] \
+        r2b_units [expr {[dict get $core r2] / $unit}] \
+        rout_units [expr {[dict get $core rout] / $unit}]
+}
+
+# Slope at the middle of the range (30 C) from the rows at 20 C and 40 C.
+# Eq. 3.18 puts it at zero; what is left comes from the delta and Ic1 estimates
+# (-0.43 ppm/C on tech_curved, 3.7 ppm/C on the kit's tech when this test
+# was written). A k off by half gives near 800 ppm/C on the kit's tech.
+proc middle_slope {tech} {
+    set core [hydsize::solve::core $::targets $tech 24]
+    set sizes [unrounded $tech $core]
+    set high [hydsize::model::vref $tech $sizes typ typ 40]
+    set low [hydsize::model::vref $tech $sizes typ typ 20]
+    expr {1e6 * ($high - $low) / 20.0 / [hydsize::model::vref $tech $sizes typ typ 30]}
+}
+
+test slope-curved {the unrounded core is flat at the middle of the range on tech_curved} -body {
+    set slope [middle_slope $curved]
+    expr {abs($slope) < 2.0 ? "ok" : "slope [format %.2f $slope] ppm/C at 30 C"}
+} -result ok
+
+test slope-kit {the unrounded core is flat at the middle of the range on the kit's tech} -body {
+    set slope [middle_slope [hydsize::tech::load [file join $root hydsize tech sg13g2.tcl] ihp-sg13g2]]
+    expr {abs($slope) < 5.0 ? "ok" : "slope [format %.2f $slope] ppm/C at 30 C"}
+} -result ok
+
+# The committed sizing predicts 8.4 ppm/C at hbt typ, res typ. R2 off by
+# 10% either way gives about 130 ppm/C.
+test drift-committed {predicted box drift of the committed sizing at hbt typ, res typ} -body {
+    set kit [hydsize::tech::load [file join $root hydsize tech sg13g2.tcl] ihp-sg13g2]
+    set sizes [hydsize::write::load_sizing [file join $root design bgr sizing.tcl]]
+    set drift [hydsize::model::drift $kit $sizes typ typ -40 100]
+    expr {$drift < 15.0 ? "ok" : "drift [format %.2f $drift] ppm/C"}
+} -result ok
+
 # LEAST AND GREATEST
 proc cost {table candidate} {dict get $table $candidate}
 test least-first-order {the lower cost wins when it comes first} -body {
@@ -55,6 +116,30 @@ test greatest-orders {greatest in both orders} -body {
 test smallest-orders {smallest in both orders} -body {
     list [hydsize::numbers::smallest {0.52 0.55}] [hydsize::numbers::smallest {0.55 0.52}]
 } -result {0.52 0.52}
+
+# A NaN, a word or an empty string is refused in either place.
+foreach {name values} {
+    nan-last {0.5 NaN} nan-first {NaN 0.5}
+    text-last {0.5 abc} text-first {abc 0.5}
+    empty-last {0.5 ""} empty-first {"" 0.5}
+    inf-last {0.5 Inf} inf-first {-Inf 0.5}
+} {
+    foreach which {greatest smallest} {
+        test $which-$name "$which refuses [list $values]" -body {
+            hydsize::numbers::$which $values
+        } -returnCodes error -match glob -result {*is not a finite number*}
+    }
+}
+test greatest-empty {no value at all is refused} -body {
+    hydsize::numbers::greatest {}
+} -returnCodes error -result {no value to take the greatest of}
+test smallest-empty {no value at all is refused} -body {
+    hydsize::numbers::smallest {}
+} -returnCodes error -result {no value to take the least of}
+test extremes-negative {negative values in both orders} -body {
+    list [hydsize::numbers::greatest {-0.3 -0.2}] [hydsize::numbers::greatest {-0.2 -0.3}] \
+         [hydsize::numbers::smallest {-0.3 -0.2}] [hydsize::numbers::smallest {-0.2 -0.3}]
+} -result {-0.2 -0.2 -0.3 -0.3}
 
 test choose-n-orders {N with the lower gain from the amplifier input wins, in both orders} -body {
     set low {alpha 0.6 rout_units 140 r1_units 24 tap 1}
@@ -79,6 +164,45 @@ test tap-limit {t = 1 just inside Eq. 3.26, t = 0.5 just past it} -body {
     set past [dict replace $targets pair_vgs [expr {$lowest - 0.12 + 0.001}]]
     list [hydsize::solve::tap $inside $tech $core] [hydsize::solve::tap $past $tech $core]
 } -result {1 0.5}
+
+# Eq. 3.30 at t = 0.5: half the highest VBE at tmin over the hbt corners,
+# plus the pmos VSG and the tail's knee, must fit under vdd_min. pair_vgs
+# of 0.9 V turns the nmos pair away first. pmos_vsg is set so that the need
+# lies 1 mV under or over vdd_min.
+proc headroom {tech core} {
+    set highs {}
+    foreach hbt {typ bcs wcs} {
+        lappend highs [hydsize::model::vbe $tech $hbt -40 [dict get $core ic1]]
+    }
+    expr {[dict get $::targets vdd_min] - 0.12 - 0.5 * [hydsize::numbers::greatest $highs]}
+}
+
+test tap-headroom {t = 0.5 with 1 mV to spare, refused 1 mV short} -body {
+    set core [hydsize::solve::core $targets $tech 24]
+    set vsg [headroom $tech $core]
+    set inside [dict replace $targets pair_vgs 0.9 pmos_vsg [expr {$vsg - 0.001}]]
+    set past [dict replace $targets pair_vgs 0.9 pmos_vsg [expr {$vsg + 0.001}]]
+    list [hydsize::solve::tap $inside $tech $core] \
+         [catch {hydsize::solve::tap $past $tech $core} message] [string match {neither input pair fits*} $message]
+} -result {0.5 1 1}
+
+# Each hbt corner in turn has its tmin row raised by 40 mV, so that it alone
+# holds the highest VBE at tmin and moves the need by more than 5 mV.
+foreach corner {typ bcs wcs} {
+    test tap-headroom-$corner "the need follows hbt $corner when it alone holds the highest VBE at tmin" -body {
+        set raised $tech
+        set table [dict get $raised vbe,$corner]
+        lset table 0 [lmap value [lindex $table 0] {expr {$value + 0.04}}]
+        dict set raised vbe,$corner $table
+        set core [hydsize::solve::core $targets $tech 24]
+        set vsg [headroom $raised $core]
+        set unraised [headroom $tech $core]
+        set inside [dict replace $targets pair_vgs 0.9 pmos_vsg [expr {$vsg - 0.001}]]
+        set past [dict replace $targets pair_vgs 0.9 pmos_vsg [expr {$vsg + 0.001}]]
+        list [expr {$unraised - $vsg > 0.005}] [hydsize::solve::tap $inside $raised $core] \
+             [catch {hydsize::solve::tap $past $raised $core}]
+    } -result {1 0.5 1}
+}
 
 test tap-none {neither pair fits: the solver stops} -body {
     set core [hydsize::solve::core $targets $tech 24]
