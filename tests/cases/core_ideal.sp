@@ -6,18 +6,19 @@ bgr_q and bgr_r with an ideal error amplifier and an ideal mirror
 .temp @TEMP@
 Xq vy vq2 0 bgr_q
 Xr vx vy vq2 vo 0 bgr_r
-* ideal amplifier, positive input on the R1 side; the soft floor keeps the
-* branch currents away from the dead state. A .nodeset at the predicted
-* point made fresh operating points at 100 C fail every stepping method, so
-* none is given.
+* Ideal amplifier with its positive input on the Q1 side (vy), because the
+* sources below push more current as ctl rises. In bgr the pmos mirror gives
+* less current as its gate rises, so there the positive input is vx.
+* The soft floor keeps the branch currents away from the dead state.
+* With a finite gain the ideal loop has other operating points (0.40 V at
+* -40 C and 1.88 V at 30 C were seen at typ), so a fresh op may land on one.
+* A .nodeset at the predicted point made fresh operating points at 100 C fail
+* every stepping method, so none is given.
 Eamp ctl 0 vy vx 1e5
 Bx 0 vx I = 1e-6 * 0.5 * (v(ctl) + sqrt(v(ctl) * v(ctl) + 0.01))
 By 0 vy I = 1e-6 * 0.5 * (v(ctl) + sqrt(v(ctl) * v(ctl) + 0.01))
 Bo 0 vo I = @ALPHA@ * 1e-6 * 0.5 * (v(ctl) + sqrt(v(ctl) * v(ctl) + 0.01))
 .control
-op
-let vref = v(vo)
-let offset = v(vx) - v(vy)
-echo "core $&vref $&offset"
+@CONTROL@
 .endc
 .end

@@ -9,21 +9,70 @@ testConstraint netlist [expr {[file exists [file join $netlist bgr_q.spice]] && 
 set tech [hydsize::tech::load [file join $root hydsize tech sg13g2.tcl] ihp-sg13g2]
 set sizes [hydsize::write::load_sizing [file join $root design bgr sizing.tcl]]
 
-proc simulated {hbt res celsius} {
-    global folder netlist tech sizes
+proc deck {hbt res celsius control} {
+    global netlist sizes
     set handle [open [file join $::cases core_ideal.sp] r]
     set deck [read $handle]
     close $handle
+    string map [list @MODELS@ [hydsize::kit_models ihp-sg13g2] @HBT@ $hbt @RES@ $res \
+        @NETLIST@ $netlist @TEMP@ $celsius @ALPHA@ [dict get $sizes alpha] @CONTROL@ $control] $deck
+}
+
+# The loop must close and the point must be the live one.
+proc live {where vref offset} {
+    if {abs($offset) > 1e-4} {error "the ideal loop did not close at $where: vx - vy = $offset V"}
+    if {$vref < 0.6 || $vref > 1.0} {error "not the live operating point at $where: vref = $vref V"}
+}
+
+proc simulated {hbt res celsius} {
+    global folder
+    set control "op\nlet vref = v(vo)\nlet offset = v(vx) - v(vy)\necho \"core \$&vref \$&offset\""
     set models [hydsize::kit_models ihp-sg13g2]
-    set deck [string map [list @MODELS@ $models @HBT@ $hbt @RES@ $res @NETLIST@ $netlist \
-        @TEMP@ $celsius @ALPHA@ [dict get $sizes alpha]] $deck]
-    set output [hydsize::characterise::simulate $models [file join $folder $hbt-$res-$celsius] $deck]
+    set output [hydsize::characterise::simulate $models [file join $folder $hbt-$res-$celsius] \
+        [deck $hbt $res $celsius $control]]
     set rows [hydsize::characterise::parse $output core 2 $folder]
     if {[llength $rows] != 1} {error "no operating point at $hbt, $res, $celsius C"}
     lassign [lindex $rows 0] vref offset
-    if {abs($offset) > 1e-4} {error "the ideal loop did not close: vx - vy = $offset V"}
-    if {$vref < 0.6 || $vref > 1.0} {error "not the live operating point: vref = $vref V"}
+    live "$hbt, $res, $celsius C" $vref $offset
     return $vref
+}
+
+# vref at whole temperatures, by a sweep in 1 C steps from a live operating
+# point at the middle out to each end, so that the live branch is followed.
+# Every point of both sweeps must be live.
+proc swept {hbt res middle low high points} {
+    global folder
+    set control "op\n"
+    foreach {end step} [list $high 1 $low -1] {
+        append control "dc temp $middle $end $step\n"
+        append control "let vref = v(vo)\nlet offset = abs(v(vx) - v(vy))\n"
+        append control "let least = minimum(vref)\nlet most = maximum(vref)\nlet worst = maximum(offset)\n"
+        append control "echo \"sweep $step \$&least \$&most \$&worst\"\n"
+        foreach celsius $points {
+            if {($celsius - $middle) * $step < 0} continue
+            set index [expr {int(abs($celsius - $middle))}]
+            append control "let at = vref\[$index\]\necho \"core $celsius \$&at\"\n"
+        }
+    }
+    set models [hydsize::kit_models ihp-sg13g2]
+    set output [hydsize::characterise::simulate $models [file join $folder $hbt-$res-sweep] \
+        [deck $hbt $res $middle $control]]
+    set sweeps [hydsize::characterise::parse $output sweep 4 $folder]
+    if {[lsort [lmap row $sweeps {lindex $row 0}]] ne {-1 1}} {error "the sweeps at $hbt, $res did not both run"}
+    foreach row $sweeps {
+        lassign $row step least most worst
+        live "$hbt, $res, sweep [lsort -integer [list $middle $low $high]]" $least $worst
+        live "$hbt, $res, sweep [lsort -integer [list $middle $low $high]]" $most $worst
+    }
+    set values [dict create]
+    foreach row [hydsize::characterise::parse $output core 2 $folder] {
+        lassign $row celsius vref
+        dict set values [expr {int($celsius)}] $vref
+    }
+    foreach celsius $points {
+        if {![dict exists $values $celsius]} {error "no vref at $celsius C from the sweep at $hbt, $res"}
+    }
+    return $values
 }
 
 test vref-typ {predicted vref at 27 C within 0.1% of the simulated core} -constraints netlist -body {
@@ -43,6 +92,39 @@ test tilt-corner {predicted tilt from -40 to 100 C at hbt wcs, res bcs} -constra
     if {$predicted * $value <= 0 || abs($predicted - $value) > 0.2 * abs($value)} {
         return "predicted [format %.3f [expr {1e3 * $predicted}]] mV, simulated [format %.3f [expr {1e3 * $value}]] mV"
     }
+    return ok
+} -result ok
+
+# Five temperatures from tmin to tmax at typ. Each point within 0.1% of the
+# prediction, and the spread (greatest less least) within 0.2 mV of the
+# predicted one. The typical spread is near 1 mV, and R2 off by 10% gives
+# about 14 mV.
+test spread-typ {predicted vref over five temperatures at typ against the simulated core} -constraints netlist -body {
+    set targets [hydsize::targets::read [file join $root targets bgr.targets]]
+    set tmin [expr {int([dict get $targets tmin])}]
+    set tmax [expr {int([dict get $targets tmax])}]
+    set points [lmap step {0 1 2 3 4} {expr {$tmin + $step * ($tmax - $tmin) / 4}}]
+    set simulated [swept typ typ [lindex $points 2] $tmin $tmax $points]
+    set predicted {}
+    set values {}
+    set misses {}
+    foreach celsius $points {
+        set p [hydsize::model::vref $tech $sizes typ typ $celsius]
+        set v [dict get $simulated $celsius]
+        lappend predicted $p
+        lappend values $v
+        if {abs($p - $v) > 1e-3 * $v} {
+            lappend misses [format "%d C: predicted %.5f V, simulated %.5f V" $celsius $p $v]
+        }
+    }
+    set spreadP [expr {[hydsize::numbers::greatest $predicted] - [hydsize::numbers::smallest $predicted]}]
+    set spreadV [expr {[hydsize::numbers::greatest $values] - [hydsize::numbers::smallest $values]}]
+    if {abs($spreadP - $spreadV) > 0.2e-3} {
+        lappend misses [format "spread predicted %.3f mV, simulated %.3f mV" [expr {1e3 * $spreadP}] [expr {1e3 * $spreadV}]]
+    }
+    puts [format "spread-typ at %s C: predicted %s mV, simulated %s mV" [join $points /] \
+        [join [lmap x $predicted {format %.3f [expr {1e3 * $x}]}] /] [join [lmap x $values {format %.3f [expr {1e3 * $x}]}] /]]
+    if {[llength $misses]} {return [join $misses "; "]}
     return ok
 } -result ok
 
