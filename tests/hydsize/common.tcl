@@ -14,15 +14,19 @@ proc scratch {name} {
     return $folder
 }
 
-# A target table from the good one with one row replaced or dropped.
-proc table {folder name row} {
+# A target table from the good one with rows replaced, or dropped where a
+# row is a name alone.
+proc table {folder name args} {
     set handle [open [file join $::cases good.targets] r]
     set lines [split [read $handle] \n]
     close $handle
+    set rows [dict create]
+    foreach row $args {dict set rows [lindex $row 0] $row}
     set out {}
-    set key [lindex $row 0]
     foreach line $lines {
-        if {[lindex [regexp -all -inline {\S+} $line] 0] eq $key} {
+        set key [lindex [regexp -all -inline {\S+} $line] 0]
+        if {[dict exists $rows $key]} {
+            set row [dict get $rows $key]
             if {[llength $row] > 1} {lappend out $row}
         } else {
             lappend out $line

@@ -30,6 +30,38 @@ dict for {name spec} [hydsize::targets::schema] {
     }
 }
 
+# ACCEPTED AT EACH LIMIT
+# A closed bound itself, or a value 0.001 inside an open one, must read back.
+# tmin at 125 C and tmax at -40 C can only come with the other at the same
+# value, so there the range passes and the tmin-below-tmax rule stops it.
+set partners {
+    tmin,high       {tmax 125 C}
+    tmax,low        {tmin -40 C}
+    unit_l_min,high {unit_l_max 100 um}
+    unit_l_max,low  {unit_l_min 0.5 um}
+}
+dict for {name spec} [hydsize::targets::schema] {
+    lassign $spec unit low high
+    foreach {bound side} [list $low low $high high] {
+        set value [string trim $bound {([])}]
+        if {[string match {(*} $bound]} {set value [format %.3f [expr {$value + 0.001}]]}
+        if {[string match {*)} $bound]} {set value [format %.3f [expr {$value - 0.001}]]}
+        set rows [list [list $name $value $unit]]
+        if {[dict exists $partners $name,$side]} {lappend rows [dict get $partners $name,$side]}
+        incr index
+        set path [table $folder accept$index {*}$rows]
+        if {"$name,$side" in {tmin,high tmax,low}} {
+            test accept-$name-$side-$value "$name = $value passes its range" -body {
+                hydsize::targets::read $path
+            } -returnCodes error -match glob -result "$path:*: tmin $value.0 is not below tmax $value.0"
+        } else {
+            test accept-$name-$side-$value "$name = $value is accepted" -body {
+                expr {[dict get [hydsize::targets::read $path] $name] == $value}
+            } -result 1
+        }
+    }
+}
+
 # GARBLED NUMBERS
 foreach text {Inf NaN 1e400 0x10 010 .5 1,5} {
     set path [table $folder garbled-$text [list vref $text mV]]
