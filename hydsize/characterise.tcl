@@ -110,10 +110,16 @@ proc hydsize::characterise::parse {output tag fields folder} {
 }
 
 proc hydsize::characterise::npn {models corner work} {
+    set folder [file join $work npn_$corner]
+    npn_table [parse [simulate $models $folder [npn_deck $models $corner]] vbe 3 $folder] $folder
+}
+
+# The rows of a run as a table over temperature and current. Every point
+# must be there, in the order of the grid, with VBE in range and rising
+# with current.
+proc hydsize::characterise::npn_table {rows folder} {
     variable temps
     variable currents
-    set folder [file join $work npn_$corner]
-    set rows [parse [simulate $models $folder [npn_deck $models $corner]] vbe 3 $folder]
     if {[llength $rows] != [llength $temps] * [llength $currents]} {
         error "$folder: [llength $rows] operating points, expected [expr {[llength $temps] * [llength $currents]}]"
     }
@@ -138,13 +144,16 @@ proc hydsize::characterise::npn {models corner work} {
     return $table
 }
 
+proc hydsize::characterise::rppd {models corner work} {
+    set folder [file join $work rppd_$corner]
+    rppd_table [parse [simulate $models $folder [rppd_deck $models $corner]] rppd 3 $folder] $folder
+}
+
 # Resistance at each length and temperature, then a straight line in length:
 # the slope is the body's ohms per um, the intercept the two heads.
-proc hydsize::characterise::rppd {models corner work} {
+proc hydsize::characterise::rppd_table {rows folder} {
     variable temps
     variable lengths
-    set folder [file join $work rppd_$corner]
-    set rows [parse [simulate $models $folder [rppd_deck $models $corner]] rppd 3 $folder]
     if {[llength $rows] != [llength $temps] * [llength $lengths]} {
         error "$folder: [llength $rows] resistances, expected [expr {[llength $temps] * [llength $lengths]}]"
     }
@@ -164,6 +173,7 @@ proc hydsize::characterise::rppd {models corner work} {
             incr index
         }
         lassign [line_fit $xs $ys] slope intercept
+        if {$slope <= 0} {error "$folder: rppd does not grow with length at $t C"}
         lappend perUm $slope
         lappend heads $intercept
     }
