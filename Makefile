@@ -36,11 +36,14 @@ schematics: $(CELLS:%=design/bgr/%.sch)
 design/bgr/bgr_q.sch design/bgr/bgr_r.sch &: $(SIZING) $(HYDSIZE)
 	bin/hydsize write --sizing $(SIZING) --out design/bgr
 
+# xschem ends with status 0 on a garbled schematic or a missing symbol, so
+# the old netlist is removed first and the new one is checked against the
+# sizing. A netlist that fails is removed too, so the next make retries it.
 netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
-$(BUILD)/netlist/%.spice: design/bgr/%.sch
-	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem
-	$(XSCHEM) -o $(CURDIR)/$(BUILD)/netlist $<
-	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+$(BUILD)/netlist/%.spice: design/bgr/%.sch $(SIZING) $(HYDSIZE)
+	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem; rm -f $@
+	$(XSCHEM) -o $(CURDIR)/$(BUILD)/netlist $< || { rm -f $@; exit 1; }
+	bin/hydsize netlist $* $@ --sizing $(SIZING) || { rm -f $@; exit 1; }
 
 # DEVICE GDS FROM THE KIT PCELLS
 devices: $(BUILD)/devices/npn13G2.gds $(BUILD)/devices/rppd_unit.gds

@@ -5,7 +5,7 @@ namespace eval hydsize {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {numbers targets tech characterise model solve pattern write} {
+foreach part {numbers targets tech characterise model solve pattern write netlist} {
     source [file join $hydsize::here $part.tcl]
 }
 
@@ -17,11 +17,16 @@ proc hydsize::tech_name {kit} {
     error "kit $kit is not one that hydsize knows (known: ihp-sg13g2)"
 }
 
-proc hydsize::kit_models {kit} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set, so kit $kit cannot be found"
+# PDK_ROOT defaults to /opt/pdk, as in the Makefile.
+proc hydsize::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
     }
-    set models [file join $::env(PDK_ROOT) $kit libs.tech ngspice]
+    return /opt/pdk
+}
+
+proc hydsize::kit_models {kit} {
+    set models [file join [pdk_root] $kit libs.tech ngspice]
     if {![file isdirectory [file join $models models]]} {
         error "kit $kit is not on this machine: no [file join $models models]"
     }
@@ -60,7 +65,8 @@ proc hydsize::save_lines {path lines} {
 proc hydsize::usage {} {
     return "usage: hydsize characterise ?--kit KIT? ?--out FILE?
        hydsize size TARGETS ?--kit KIT? ?--tech FILE? ?--out FILE?
-       hydsize write ?--sizing FILE? ?--out DIR?"
+       hydsize write ?--sizing FILE? ?--out DIR?
+       hydsize netlist CELL NETLIST ?--sizing FILE?"
 }
 
 # Options of the form --name value, with defaults.
@@ -120,6 +126,15 @@ proc hydsize::dispatch {root argv} {
             lassign [options $argv [list sizing [file join $root design bgr sizing.tcl] out [file join $root design bgr]]] opts rest
             if {[llength $rest]} {error "write takes no file: $rest"}
             write::cells [dict get $opts sizing] [dict get $opts out]
+        }
+        netlist {
+            lassign [options $argv [list sizing [file join $root design bgr sizing.tcl]]] opts rest
+            if {[llength $rest] != 2} {error "netlist takes a cell and its netlist\n[usage]"}
+            lassign $rest cell path
+            set sizing [dict get $opts sizing]
+            dict for {model count} [netlist::check $cell $path $sizing] {
+                puts "hydsize: $path holds $count $model, as $sizing asks"
+            }
         }
         default {
             error [usage]

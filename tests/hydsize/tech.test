@@ -43,4 +43,24 @@ test outside {a temperature outside the characterised range is refused} -body {
     hydsize::model::vbe $tech typ 101 1e-6
 } -returnCodes error -result {101 lies outside -40 to 100}
 
+# KIT FOLDER
+test pdk-root-default {without PDK_ROOT the kit is looked for under /opt/pdk, as make does} -setup {
+    set saved [array get ::env PDK_ROOT]
+    unset -nocomplain ::env(PDK_ROOT)
+} -body {
+    list [hydsize::pdk_root] [catch {hydsize::kit_models nokit} message] $message
+} -cleanup {
+    array set ::env $saved
+} -result {/opt/pdk 1 {kit nokit is not on this machine: no /opt/pdk/nokit/libs.tech/ngspice/models}}
+
+test pdk-root-set {PDK_ROOT, where set, is the kit folder} -setup {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /nowhere
+} -body {
+    list [hydsize::pdk_root] [catch {hydsize::kit_models ihp-sg13g2} message] $message
+} -cleanup {
+    unset -nocomplain ::env(PDK_ROOT)
+    array set ::env $saved
+} -result {/nowhere 1 {kit ihp-sg13g2 is not on this machine: no /nowhere/ihp-sg13g2/libs.tech/ngspice/models}}
+
 cleanupTests

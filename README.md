@@ -35,7 +35,10 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 bin/hydsize characterise [--kit ihp-sg13g2] [--out hydsize/tech/sg13g2.tcl]
 bin/hydsize size targets/bgr.targets [--kit ihp-sg13g2] [--out design/bgr/sizing.tcl]
 bin/hydsize write [--sizing design/bgr/sizing.tcl] [--out design/bgr]
+bin/hydsize netlist CELL NETLIST [--sizing design/bgr/sizing.tcl]
 ```
+
+hydsize, like the Makefile, looks for the kit under `$PDK_ROOT` and takes /opt/pdk where it is not set. `netlist` checks a netlist that xschem wrote against the sizing, and the Makefile runs it after every netlist.
 
 `characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners. It writes `hydsize/tech/sg13g2.tcl`. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch` and `design/bgr/bgr_r.sch` from it. All three generated files are committed.
 
