@@ -34,7 +34,9 @@ that guards it is not built.
        until R1 and Rout move by less than one unit
      - Tests diode-current and solve-core (tests/hydsize). Test vref-typ puts
        the predicted vref of the drawn cells within 0.1% of an ngspice run with
-       an ideal amplifier and mirror. The vref row waits for the block.
+       an ideal amplifier and mirror, and test spread-typ does the same at five
+       temperatures from -40 to 100 C, with the spread within 0.2 mV. The vref
+       row waits for the block.
    * - 3
      - C_EA to vss holds the mirror gates still against ripple
      - tt, 1 kHz: PSRR of -8 to -11 dB
@@ -57,8 +59,13 @@ that guards it is not built.
        bias from a replica
      - Partly: hydsize size prints the predicted box drift at every hbt and res
        corner, and test tilt-corner checks the predicted change from -40 to
-       100 C at hbt wcs, res bcs against ngspice within 20%. The drift row and
-       the choice of k over all eight corners wait for the block.
+       100 C at hbt wcs, res bcs against ngspice within 20%. Tests drift-* check
+       the box method on a parabola and a line, fit-curved checks the fit of
+       VBG0 and eta on a VBE of known curvature, slope-curved and slope-kit
+       check that the solved core is flat at the middle of the range, and
+       drift-committed bounds the typical drift of the committed sizing. The
+       drift row and the choice of k over all eight corners wait for the
+       block.
    * - 6
      - Start-up is set by slewing, not by the loop time constant
      - tt, 1 us ramp: 68 us or more
@@ -105,8 +112,10 @@ that guards it is not built.
      - medium
      - Plain decimals only, duplicates and ranges refused, every size checked
        finite and positive before writing
-     - Tests garbled-*, huge, zero-alpha, zero-current, limit-*, missing-row,
-       repeated-row, nothing-written (tests/hydsize/targets.test)
+     - Tests garbled-*, huge, zero-alpha, zero-current, limit-*, accept-*,
+       missing-row, repeated-row, nothing-written (tests/hydsize/targets.test).
+       Tests greatest-* and smallest-* refuse a value that is not a finite
+       number in either place (tests/hydsize/solve.test).
    * - 12
      - C_EA and any filter capacitor were missing from the area budget
      - 21 to 31 pF of cap_cmim is 14,000 to 21,000 um2
@@ -132,7 +141,7 @@ that guards it is not built.
        only when vref is inside the band at the end of the run. Both cases are
        kept as bench tests.
      - Not covered yet: the start-up bench is not built. The rule stands in the
-       pending reason of startup.
+       pending row project:review:settle_band.
    * - 15
      - Release is judged against a bias current that start-up itself must create
      - Short power-off with charge left on C_EA: the core carries a few nA, the
@@ -142,7 +151,7 @@ that guards it is not built.
        only once the bias generator runs as well as Q1 at 30%. A start-up case
        with a short power-off and charge on C_EA.
      - Not covered yet: the start-up net is not built. The rule stands in the
-       pending reason of startup.
+       pending row project:review:release_reference.
    * - 16
      - The fallback noise filter cannot meet the 50 us start-up
      - Rout of 667 kohm into 17 pF is 11 us, 52 us to 1% from zero; with the
@@ -151,4 +160,4 @@ that guards it is not built.
      - A start-up buffer drives the filter capacitor from the Rout node, held
        on by its own delayed release, switching step below 1%
      - Not covered yet: the filter is a fallback and is not built. The rule
-       stands in the pending reason of noise_10k.
+       stands in the pending row project:review:filter_startup.

@@ -18,7 +18,13 @@ From `bin/hydsize size targets/bgr.targets` on the committed tech file (run "siz
 | Q1 current at 27 C | 0.740 uA |
 | Core branch at 27 C | 2.002 uA |
 
-The fitted VBG0 lies well below silicon's 1.206 V because the npn13G2 has a SiGe base. With it, Eq. 3.18 gives the slope of the characterised VBE at the middle of the range. The PTAT term uses the slope of the dVBE model, because the characterised emission correction rises from 1.012 at -40 C to 1.036 at 100 C. With VT0 ln N in its place, k came out 5% high and the typical drift 69 ppm/C.
+The fitted VBG0 lies well below silicon's 1.206 V because the npn13G2 has a SiGe base. With it, Eq. 3.18 gives the slope of the characterised VBE at the middle of the range. The PTAT term uses the slope of the dVBE model, because the characterised emission correction rises from 1.012 at -40 C to 1.036 at 100 C. Two other readings of the term were tried in run "ptat-term 2026-12-22", each by changing the line `set ptat0 ...` of `hydsize::solve::core` in a scratch copy and running `bin/hydsize size targets/bgr.targets` on the committed tech file. The drift is the predicted box drift at hbt typ and res typ.
+
+| PTAT term at T0 = 30 C | k | k against the slope | Drift |
+|---|---|---|---|
+| T0 times the slope of the dVBE model (used) | 4.5909 | | 8.43 ppm/C |
+| VT0 ln N | 4.9233 | 7.2% high | 98.14 ppm/C |
+| the dVBE model at T0, VT0 ln N times the correction | 4.8126 | 4.8% high | 70.33 ppm/C |
 
 ## Predicted figures
 
