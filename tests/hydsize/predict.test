@@ -39,7 +39,9 @@ proc simulated {hbt res celsius} {
 
 # vref at whole temperatures, by a sweep in 1 C steps from a live operating
 # point at the middle out to each end, so that the live branch is followed.
-# Every point of both sweeps must be live.
+# Every point of both sweeps must be live, and each sweep must reach its end,
+# because ngspice answers an index past the end with the last point and a
+# warning.
 proc swept {hbt res middle low high points} {
     global folder
     set control "op\n"
@@ -47,7 +49,8 @@ proc swept {hbt res middle low high points} {
         append control "dc temp $middle $end $step\n"
         append control "let vref = v(vo)\nlet offset = abs(v(vx) - v(vy))\n"
         append control "let least = minimum(vref)\nlet most = maximum(vref)\nlet worst = maximum(offset)\n"
-        append control "echo \"sweep $step \$&least \$&most \$&worst\"\n"
+        append control "let count = length(vref)\n"
+        append control "echo \"sweep $step \$&count \$&least \$&most \$&worst\"\n"
         foreach celsius $points {
             if {($celsius - $middle) * $step < 0} continue
             set index [expr {int(abs($celsius - $middle))}]
@@ -57,10 +60,14 @@ proc swept {hbt res middle low high points} {
     set models [hydsize::kit_models ihp-sg13g2]
     set output [hydsize::characterise::simulate $models [file join $folder $hbt-$res-sweep] \
         [deck $hbt $res $middle $control]]
-    set sweeps [hydsize::characterise::parse $output sweep 4 $folder]
+    set sweeps [hydsize::characterise::parse $output sweep 5 $folder]
     if {[lsort [lmap row $sweeps {lindex $row 0}]] ne {-1 1}} {error "the sweeps at $hbt, $res did not both run"}
     foreach row $sweeps {
-        lassign $row step least most worst
+        lassign $row step count least most worst
+        set end [expr {$step > 0 ? $high : $low}]
+        if {$count != abs($end - $middle) + 1} {
+            error "the sweep from $middle to $end C at $hbt, $res stopped after [expr {int($count)}] points"
+        }
         live "$hbt, $res, sweep [lsort -integer [list $middle $low $high]]" $least $worst
         live "$hbt, $res, sweep [lsort -integer [list $middle $low $high]]" $most $worst
     }
