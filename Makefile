@@ -14,7 +14,7 @@ HYDSIZE   := bin/hydsize $(wildcard hydsize/*.tcl)
 
 # xschem writes its history under HOME, which may be empty in CI
 XSCHEM    := HOME=$(CURDIR)/$(BUILD)/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-             --tcl 'set top_is_subckt 1; set undo_type memory'
+             --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/bgr'
 
 .PHONY: all characterise size schematics netlist devices layout test signoff clean
 
@@ -32,14 +32,15 @@ $(SIZING): targets/bgr.targets $(TECH) $(HYDSIZE)
 	bin/hydsize size targets/bgr.targets --kit $(KIT) --out $@
 
 # SCHEMATICS AND NETLISTS
-schematics: $(CELLS:%=design/bgr/%.sch)
-design/bgr/bgr_q.sch design/bgr/bgr_r.sch &: $(SIZING) $(HYDSIZE)
-	bin/hydsize write --sizing $(SIZING) --out design/bgr
+schematics: $(CELLS:%=design/bgr/%.sch) design/bgr/bgr.sch
+design/bgr/bgr_q.sch design/bgr/bgr_r.sch design/bgr/bgr.sch design/bgr/bgr_q.sym design/bgr/bgr_r.sym &: $(SIZING) $(HYDSIZE)
+	bin/hydsize write --sizing $(SIZING) --out design/bgr --benches benches
 
 # xschem ends with status 0 on a garbled schematic or a missing symbol, so
 # the old netlist is removed first and the new one is checked against the
 # sizing. A netlist that fails is removed too, so the next make retries it.
-netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
+netlist: $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/bgr.spice
+$(BUILD)/netlist/bgr.spice: design/bgr/bgr_q.sch design/bgr/bgr_r.sch design/bgr/bgr_q.sym design/bgr/bgr_r.sym
 $(BUILD)/netlist/%.spice: design/bgr/%.sch $(SIZING) $(HYDSIZE)
 	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem; rm -f $@
 	$(XSCHEM) -o $(CURDIR)/$(BUILD)/netlist $< || { rm -f $@; exit 1; }
@@ -76,6 +77,8 @@ $(BUILD)/layout/bgr_r.gds: layout/bgr_r.tcl $(SIZING) $(BUILD)/devices/rppd_unit
 test: layout
 	@status=0; \
 	tclsh tests/hydsize/all.tcl || status=1; \
+	tests/benches/run.sh || status=1; \
+	tests/benches/restart.sh || status=1; \
 	signoff run signoff/bgr.toml || status=1; \
 	exit $$status
 

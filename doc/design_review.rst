@@ -1,11 +1,14 @@
 Design review
 =============
 
-The table holds each finding of the design review of the plan (1 to 13) and
-the three cases of a second reading of the plan (14 to 16), which were found
-by reading and not simulated. Each row gives the failing case, severity, fix
+The first table holds each finding of the design review of the plan (1 to
+13) and the three cases of a second reading of the plan (14 to 16), which
+were found by reading and not simulated. The second table holds the review
+of the block's own plan (doc/block.md), by one reviewer who saw only the
+requirements and that plan. Each row gives the failing case, severity, fix
 and the test or run that covers it. "Not covered yet" means that the part
-that guards it is not built.
+that guards it is not built. "Schematic run 3" is the signoff run of
+2026-12-23 named in doc/datasheet.md.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +27,9 @@ that guards it is not built.
      - high
      - N = 24, 2 uA a branch, t a hydsize variable with an nmos pair at t = 1,
        long-channel mirror, full noise budget, RC filter as fallback
-     - Not covered yet: noise_10k row and hydsize's noise estimate wait for the
-       block. hydsize now solves N = 24, t = 1 at 2 uA a branch.
+     - noise_10k/schematic, met at every corner in schematic run 3 (worst
+       0.969 uV/rtHz at slow, 100 C). hydsize's noise estimate is not built
+       (pending row project:hydsize:noise). The RC filter is not needed.
    * - 2
      - The solver used VBE at the branch current, but Q1 carries only dVBE/R1
      - vref 782 mV at tt, 773 mV at fast_rhigh 100 C, against 800 mV predicted
@@ -35,14 +39,16 @@ that guards it is not built.
      - Tests diode-current and solve-core (tests/hydsize). Test vref-typ puts
        the predicted vref of the drawn cells within 0.1% of an ngspice run with
        an ideal amplifier and mirror, and test spread-typ does the same at five
-       temperatures from -40 to 100 C, with the spread within 0.2 mV. The vref
-       row waits for the block.
+       temperatures from -40 to 100 C, with the spread within 0.2 mV.
+       vref/schematic, met at every corner in schematic run 3 (794.6 to
+       812.8 mV).
    * - 3
      - C_EA to vss holds the mirror gates still against ripple
      - tt, 1 kHz: PSRR of -8 to -11 dB
      - medium
      - C_EA from the mirror gates to vdd, a cap_cmim
-     - Not covered yet: psrr_1k row
+     - psrr_1k/schematic, met at every corner in schematic run 3 (worst
+       -50.6 dB at fast_lv, -40 C)
    * - 4
      - The output branch sits outside the loop and sets supply rejection
      - fast_lv, 100 C, 1.08 V: 0.28 V for two devices, PSRR -43 to -45 dB,
@@ -50,7 +56,12 @@ that guards it is not built.
      - high
      - Output branch of at least 250 Mohm, replica-biased or regulated cascode,
        saturation margins from hydsize
-     - Not covered yet: psrr_1k and line_regulation rows, corner-crossing study
+     - psrr_1k/schematic and line_regulation/schematic, met at every corner
+       in schematic run 3 (-50.6 dB, 1.90 mV/V). The regulated output branch
+       keeps 1.2 Gohm or more at fast_lv and slow (output resistance probe in
+       doc/datasheet.md). The output cascode is inside its knee at 100 C and
+       1.08 V (pending row project:review:output_knee). The corner-crossing
+       study is not run.
    * - 5
      - No drift budget, and the hbt and res corners tilt vref by about 26 ppm/C
      - fast_rhigh: 30 to 32 ppm/C for any k
@@ -63,22 +74,29 @@ that guards it is not built.
        the box method on a parabola and a line, fit-curved checks the fit of
        VBG0 and eta on a VBE of known curvature, slope-curved and slope-kit
        check that the solved core is flat at the middle of the range, and
-       drift-committed bounds the typical drift of the committed sizing. The
-       drift row and the choice of k over all eight corners wait for the
-       block.
+       drift-committed bounds the typical drift of the committed sizing.
+       drift/schematic, met at every corner in schematic run 3 (worst
+       31.1 ppm/C at slow_rlow, against 38.2 ppm/C predicted for the core
+       there).
    * - 6
      - Start-up is set by slewing, not by the loop time constant
      - tt, 1 us ramp: 68 us or more
      - high
      - Clamped mirror-gate pull-down, slew boost, small C_EA, predicted phases
-     - Not covered yet: startup and start-up mismatch rows
+     - startup/schematic, met at every corner, temperature and ramp in
+       schematic run 3 (worst 27.0 us). hydsize does not predict the phases
+       yet (pending row project:hydsize:compare).
    * - 7
      - Start-up releases on vref while the diodes are still off
      - slow, -40 C, 100 us ramp: half the dice settle near the threshold
      - high
      - Release on the core current through a sensing npn13G2, start-up over 30
        mismatch samples at slow and fast
-     - Not covered yet: startup_mismatch_cold and startup_mismatch_hot rows
+     - startup_mismatch_cold/schematic and startup_mismatch_hot/schematic,
+       met on 30 samples each in schematic run 3 (worst 13.6 and 26.7 us).
+       doc/probes/release_point.sp puts Q1 at 35% to 346% of its final current
+       at release over the eight corners and both ramps (release point runs
+       of 2026-12-23).
    * - 8
      - The live-point guard voids the start-up row, and without it a dead block
        passes
@@ -86,7 +104,9 @@ that guards it is not built.
      - medium
      - Final value from an operating point in the same deck, guard on it, a case
        with the start-up net cut
-     - Not covered yet: start-up bench
+     - benches/startup.sp takes the final value from an operating point and
+       prints settle_us only when it lies in the window. tests/benches/run.sh
+       keeps the dead and the no-start cases, on which it prints nothing.
    * - 9
      - The planted faults may not fail their row
      - With ln N only in the seed of k, n_for_ln_n leaves the sizes unchanged
@@ -95,7 +115,8 @@ that guards it is not built.
        case, R2 fault as a build script
      - Test eq318-fig34 (k = 10.86). Fault n_for_ln_n_test in signoff/bgr.toml
        fails the test suite with "is ln N in the dVBE model?". The entries
-       against spec:drift wait for the block.
+       against spec:drift are not entries yet (pending rows
+       project:fault:r2_off_20pct and project:fault:n_for_ln_n).
    * - 10
      - The HBT model's self-heating node needs gmin stepping at 80 C and above
      - Fresh operating points at 80 to 100 C print a NaN message
@@ -105,7 +126,13 @@ that guards it is not built.
      - hydsize characterise accepts completed gmin stepping and stops on the
        transient-op fallback. In test tilt-corner a .nodeset at the predicted
        point made the 100 C operating point fail every stepping method, and it
-       converged without one. The benches wait for the block.
+       converged without one. Every bench gives .nodeset values written by
+       hydsize write and prints nothing off the live point. The kit's
+       self-heating node also stopped some transients and 100 C operating
+       points with "timestep too small"; signoff/bgr.toml runs every
+       simulation with gear integration, reltol 1e-4 and a 1 Tohm shunt on
+       every node. No log of schematic run 3 holds "Transient op", so no run
+       needed the transient-op fallback.
    * - 11
      - Garbled target tables pass Tcl's number check
      - Inf, NaN, 1e400, 0x10, 010 and a dividing zero write infinite sizes
@@ -121,15 +148,17 @@ that guards it is not built.
      - 21 to 31 pF of cap_cmim is 14,000 to 21,000 um2
      - medium
      - C_EA at most 5 pF over the resistor array
-     - Not covered yet: area stretch row. bgr_q and bgr_r measure 1,841 and
-       8,973 um2 in signoff.
+     - C_EA is 40 x 40 um (about 2.4 pF). Not covered yet: area stretch row,
+       the block has no layout. bgr_q and bgr_r measure 1,841 and 8,973 um2
+       in signoff.
    * - 13
      - The current budget had the resistor temperature coefficient backwards
        and left out the start-up branches
      - Margin 5 to 20% at fast, 100 C, 1.32 V
      - medium
      - Budget recomputed at the fast corner
-     - Not covered yet: supply_current row
+     - supply_current/schematic, met at every corner in schematic run 3
+       (worst 9.58 uA at fast, 100 C)
    * - 14
      - The start-up bench takes the last exit from the 1% band, so a late
        return or a collapse passes
@@ -140,8 +169,9 @@ that guards it is not built.
      - settle_us is the last time vref is outside the band, and it is printed
        only when vref is inside the band at the end of the run. Both cases are
        kept as bench tests.
-     - Not covered yet: the start-up bench is not built. The rule stands in the
-       pending row project:review:settle_band.
+     - benches/startup.sp, with the late return (settle_us 124.6 us, the last
+       exit) and the collapse (nothing printed) kept as cases in
+       tests/benches/run.sh
    * - 15
      - Release is judged against a bias current that start-up itself must create
      - Short power-off with charge left on C_EA: the core carries a few nA, the
@@ -150,8 +180,11 @@ that guards it is not built.
      - Release reference from the always-on self-biased branch, and release
        only once the bias generator runs as well as Q1 at 30%. A start-up case
        with a short power-off and charge on C_EA.
-     - Not covered yet: the start-up net is not built. The rule stands in the
-       pending row project:review:release_reference.
+     - The release reference is a self-bias copy (xsr), and the pull-down of
+       ctrl2 runs through a bias-generator device in series (xclamp2b).
+       tests/benches/restart.sh drops vdd to 0 V for 5 us after start-up and
+       requires settle_us of at most 50 us at tt, slow and fast (27.5, 28.1
+       and 35.3 us). Release point runs: Q1 at 35% or more at release.
    * - 16
      - The fallback noise filter cannot meet the 50 us start-up
      - Rout of 667 kohm into 17 pF is 11 us, 52 us to 1% from zero; with the
@@ -161,3 +194,91 @@ that guards it is not built.
        on by its own delayed release, switching step below 1%
      - Not covered yet: the filter is a fallback and is not built. The rule
        stands in the pending row project:review:filter_startup.
+
+Review of the block plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 25 7 25 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The release threshold moves over the corners, because the self-bias
+       reference and the degenerated sensor have opposite temperature slopes
+     - Release set at 30% at tt never comes at fast and fast_rhigh, -40 C
+     - high
+     - The sensor is mirrored one to one and the reference is a narrow
+       self-bias copy (xsr, 0.5/16 um); the sensor beats it by 1.5 times or
+       more at the final point
+     - Schematic run 3 (startup rows at every corner); release point runs
+       (Q1 at 35% to 346%)
+   * - B2
+     - The output stack cannot keep both devices saturated at 100 C and
+       1.08 V
+     - fast_lv, 100 C: 0.32 V of knees against 0.275 V
+     - high
+     - The mirror keeps its knee margin and the regulation loop carries the
+       output cascode inside its knee
+     - Output resistance probe: 1.2 Gohm or more. Open: pending row
+       project:review:output_knee.
+   * - B3
+     - pc does not track vdd, and the mirror near its knee turns that into
+       output current
+     - psrr_1k -37 to -42 dB in the reviewer's bench
+     - high
+     - xl cascoded (xlc). A cascoded pc sink was tried and stopped the
+       start-up at fast, -40 C, so it is not used.
+     - psrr_1k/schematic and line_regulation/schematic, met in schematic run 3
+   * - B4
+     - pc is a slow node inside the main loop
+     - Phase margin 36.5 deg at slow, -40 C with an ideal amplifier
+     - high
+     - A cap from pc to vdd was tried with B3 and stopped the start-up; not
+       used
+     - Not covered: no loop-gain run. The start-up transients of schematic
+       run 3 settle within 27 us at every corner.
+   * - B5
+     - pc is kicked up at power-up and restart
+     - Core cascodes off for 9 to 10 us after a 1 us ramp
+     - medium
+     - None beyond the release margin
+     - startup/schematic and tests/benches/restart.sh, met
+   * - B6
+     - When the headroom collapses, g is driven toward vss and recovers
+       slowly
+     - fast_lv, 100 C, 100 us ramp: vref 8% high, 18.7 us to 1%
+     - medium
+     - None
+     - startup/schematic at fast_lv, 100 C: 14.3 and 4.1 us in schematic run 3
+   * - B7
+     - The noise margin is thin, and the regulation loop adds noise
+     - About 0.95 uV/rtHz at fast_rhigh, 100 C in the reviewer's bench
+     - medium
+     - Mirror units of 8/16 um (four times the area) and a tail of four bias
+       units
+     - noise_10k/schematic, met: worst 0.969 uV/rtHz at slow, 100 C
+   * - B8
+     - Every start-up comparison sets a self-bias copy against a bias copy
+     - The clamp holds the mirror at 1.3 to 3.6 times its final current
+     - medium
+     - Release margin as in B1
+     - Open: pending row project:review:clamp_ratio
+   * - B9
+     - The slew boost ends with the clamp, so the slew after release is not
+       boosted
+     - About 2 us of unboosted slew at slow, -40 C
+     - low
+     - None
+     - Open: pending row project:review:slew_after_release
+   * - B10
+     - The current and area budgets are tighter than the plan shows
+     - 9.0 uA at fast, 100 C; rb and re add 28% to the rppd squares
+     - low
+     - None
+     - supply_current/schematic, met at 9.58 uA. Area not measured.

@@ -5,7 +5,7 @@ namespace eval hydsize {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {numbers targets tech characterise model solve pattern write netlist} {
+foreach part {numbers targets tech characterise model solve pattern block write netlist} {
     source [file join $hydsize::here $part.tcl]
 }
 
@@ -65,7 +65,7 @@ proc hydsize::save_lines {path lines} {
 proc hydsize::usage {} {
     return "usage: hydsize characterise ?--kit KIT? ?--out FILE?
        hydsize size TARGETS ?--kit KIT? ?--tech FILE? ?--out FILE?
-       hydsize write ?--sizing FILE? ?--out DIR?
+       hydsize write ?--sizing FILE? ?--out DIR? ?--benches DIR?
        hydsize netlist CELL NETLIST ?--sizing FILE?"
 }
 
@@ -123,9 +123,10 @@ proc hydsize::dispatch {root argv} {
             solve::save $sizes [dict get $opts out] [lindex $rest 0] $techFile
         }
         write {
-            lassign [options $argv [list sizing [file join $root design bgr sizing.tcl] out [file join $root design bgr]]] opts rest
+            lassign [options $argv [list sizing [file join $root design bgr sizing.tcl] out [file join $root design bgr] benches {}]] opts rest
             if {[llength $rest]} {error "write takes no file: $rest"}
             write::cells [dict get $opts sizing] [dict get $opts out]
+            if {[dict get $opts benches] ne {}} {write::benches [dict get $opts sizing] [dict get $opts benches]}
         }
         netlist {
             lassign [options $argv [list sizing [file join $root design bgr sizing.tcl]]] opts rest

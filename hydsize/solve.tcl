@@ -226,6 +226,17 @@ proc hydsize::solve::size {targets tech} {
         hydsize::numbers::positive $key [dict get $sizes $key]
     }
     if {[dict get $sizes r2a_units] < 0} {error "r2a_units came out negative"}
+
+    # PREDICTED OPERATING POINT FOR THE BENCHES
+    dict set sizes op_vref [hydsize::model::vref $tech $sizes typ typ 27]
+    dict set sizes op_vbe [hydsize::model::vbe $tech typ 27 [dict get $sizes ic1]]
+
+    # MIRROR, AMPLIFIER, BIAS AND START-UP
+    dict set sizes branch [expr {[dict get $targets i_branch] * 1e-6}]
+    set sizes [dict merge $sizes [hydsize::block::size $sizes]]
+    dict for {name size} [dict get $sizes mos] {
+        foreach value $size {hydsize::numbers::positive "$name size" $value}
+    }
     return $sizes
 }
 
@@ -266,11 +277,19 @@ proc hydsize::solve::save {sizes path targetsFile techFile} {
     foreach key {kit n q_side tap unit_w unit_l r1_units r2a_units r2b_units rout_units r_rows r_cols} {
         lappend lines "set sizing($key) [dict get $sizes $key]"
     }
-    foreach key {k alpha unit_ohm r1 r2 rout ic1} {
+    foreach key {k alpha unit_ohm r1 r2 rout ic1 op_vref op_vbe} {
         lappend lines [format "set sizing(%s) %.6g" $key [dict get $sizes $key]]
     }
     lappend lines "set sizing(r_pattern) \{"
     foreach row [dict get $sizes r_pattern] {lappend lines "    \{$row\}"}
+    lappend lines "\}"
+    foreach key {mirror_units output_units rb_units re_units} {
+        lappend lines "set sizing($key) [dict get $sizes $key]"
+    }
+    lappend lines "set sizing(cea) \{[dict get $sizes cea]\}"
+    lappend lines "set sizing(comp) \{[dict get $sizes comp]\}"
+    lappend lines "set sizing(mos) \{"
+    dict for {name size} [dict get $sizes mos] {lappend lines [format "    %-9s \{%s\}" $name $size]}
     lappend lines "\}"
     hydsize::save_lines $path $lines
 }

@@ -144,4 +144,149 @@ proc hydsize::write::cells {sizingPath folder} {
     set sizing [load_sizing $sizingPath]
     bgr_q $sizing [file join $folder bgr_q.sch]
     bgr_r $sizing [file join $folder bgr_r.sch]
+    symbol [file join $folder bgr_q.sym] {vy vq2 vss}
+    symbol [file join $folder bgr_r.sym] {vx vy vq2 vo vss}
+    bgr $sizing [file join $folder bgr.sch]
+}
+
+# A symbol for one of our own cells, its pins down the left side.
+proc hydsize::write::symbol {path ports} {
+    set lines [list "v {xschem version=3.4.6 file_version=1.2\n}" \
+        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
+        "G {}" "V {}" "S {}" "E {}"]
+    set bottom [expr {20 * [llength $ports]}]
+    lappend lines "B 4 -40 -20 40 $bottom {}"
+    set y 0
+    foreach port $ports {
+        lappend lines "B 5 -62.5 [expr {$y - 2.5}] -57.5 [expr {$y + 2.5}] {name=$port dir=inout}"
+        lappend lines "L 4 -60 $y -40 $y {}"
+        lappend lines "T {$port} -35 [expr {$y - 6}] 0 0 0.15 0.15 {}"
+        incr y 20
+    }
+    hydsize::save_lines $path $lines
+}
+
+# Nets of a symbol's pins, relative to the instance.
+proc hydsize::write::pin_offsets {symbol} {
+    switch -- $symbol {
+        sg13_lv_pmos {return {{20 30} {-20 0} {20 -30} {20 0}}}
+        sg13_lv_nmos {return {{20 -30} {-20 0} {20 30} {20 0}}}
+        npn13G2      {return {{20 -30} {-20 0} {20 30} {20 0}}}
+        cap_cmim     -
+        rppd         {return {{0 -30} {0 30}}}
+        bgr_q        {return {{-60 0} {-60 20} {-60 40}}}
+        bgr_r        {return {{-60 0} {-60 20} {-60 40} {-60 60} {-60 80}}}
+    }
+    error "no pin positions for symbol $symbol"
+}
+
+proc hydsize::write::place {x y symbol nets attributes} {
+    set path [expr {$symbol in {bgr_q bgr_r} ? "$symbol.sym" : "sg13g2_pr/$symbol.sym"}]
+    set lines [list "C {$path} $x $y 0 0 {$attributes}"]
+    foreach offset [pin_offsets $symbol] net $nets {
+        if {$net eq ""} {error "instance at $x $y has fewer nets than $symbol has pins"}
+        lassign $offset dx dy
+        lappend lines [label [expr {$x + $dx}] [expr {$y + $dy}] $net]
+    }
+    return $lines
+}
+
+# The whole block: core cells, mirror, amplifier, bias and start-up, every
+# device size from the sizing file.
+proc hydsize::write::bgr {sizing path} {
+    variable labels 0
+    foreach key {mos rb_units re_units cea unit_w unit_l} {
+        if {![dict exists $sizing $key]} {error "sizing($key) is missing; run 'hydsize size' again"}
+    }
+    set mos [dict get $sizing mos]
+    set w [format %.4ge-6 [dict get $sizing unit_w]]
+    set l [format %.4ge-6 [dict get $sizing unit_l]]
+    set lines [ports {vdd vss vref}]
+    set column 0
+    set row 0
+    foreach {name symbol nets class} $hydsize::block::devices {
+        set x [expr {200 + 160 * $column}]
+        set y [expr {200 * $row}]
+        if {[incr column] == 12} {set column 0; incr row}
+        set id [string toupper [string range $name 1 end]]
+        set letter [dict get {sg13_lv_pmos M sg13_lv_nmos M npn13G2 Q cap_cmim C rppd R bgr_q X bgr_r X} $symbol]
+        if {[string index $id 0] ne $letter} {set id $letter$id}
+        switch -- $symbol {
+            sg13_lv_pmos - sg13_lv_nmos {
+                if {![dict exists $mos $name]} {error "sizing(mos) has no size for $name"}
+                set size [dict get $mos $name]
+                if {[llength $size] != 3} {error "sizing(mos) gives $name '$size', not width, length and count"}
+                lassign $size width length count
+                foreach value $size {hydsize::numbers::positive "$name size" $value}
+                if {![string is entier -strict $count]} {error "sizing(mos) gives $name a count of '$count'"}
+                lappend lines {*}[place $x $y $symbol $nets \
+                    "name=$id l=${length}u w=${width}u ng=1 m=$count model=$symbol spiceprefix=X"]
+            }
+            npn13G2 {
+                lappend lines {*}[place $x $y $symbol $nets "name=$id model=npn13G2 spiceprefix=X Nx=1"]
+            }
+            cap_cmim {
+                if {![dict exists $sizing $class]} {error "sizing($class) is missing; run 'hydsize size' again"}
+                lassign [dict get $sizing $class] width length
+                lappend lines {*}[place $x $y $symbol $nets \
+                    "name=$id model=cap_cmim w=${width}e-6 l=${length}e-6 m=1 spiceprefix=X"]
+            }
+            bgr_q - bgr_r {
+                lappend lines {*}[place $x $y $symbol $nets "name=$name"]
+            }
+            rppd {
+                # a chain of identical units in series, first net to last
+                set count [dict get $sizing [string range $name 1 end]_units]
+                hydsize::numbers::positive "$name units" $count
+                lassign $nets first last
+                for {set index 1} {$index <= $count} {incr index} {
+                    set top [expr {$index == 1 ? $first : "${id}_[expr {$index - 1}]"}]
+                    set bottom [expr {$index == $count ? $last : "${id}_$index"}]
+                    set top [string tolower $top]
+                    set bottom [string tolower $bottom]
+                    set ux [expr {$x + 40 * (($index - 1) % 20)}]
+                    set uy [expr {$y + 80 * (($index - 1) / 20)}]
+                    lappend lines "C {sg13g2_pr/rppd.sym} $ux $uy 0 0 {name=${id}_$index w=$w l=$l model=rppd body=vss spiceprefix=X b=0 m=1}"
+                    lappend lines [label $ux [expr {$uy - 30}] $top]
+                    lappend lines [label $ux [expr {$uy + 30}] $bottom]
+                }
+                incr row 4
+                set column 0
+            }
+            default {error "the block holds an unknown symbol $symbol"}
+        }
+    }
+    save $path $lines
+}
+
+# The parameter block of each bench: its own .param lines stay, the
+# .nodeset lines are written from the predicted operating point.
+proc hydsize::write::benches {sizingPath folder} {
+    set sizing [load_sizing $sizingPath]
+    foreach key {op_vref op_vbe} {
+        if {![dict exists $sizing $key]} {error "$sizingPath: sizing($key) is missing; run 'hydsize size' again"}
+        hydsize::numbers::positive $key [dict get $sizing $key]
+    }
+    set nodes [list [format ".nodeset v(vref)=%.4f" [dict get $sizing op_vref]]]
+    foreach net {vx vy} {lappend nodes [format ".nodeset v(xdut.%s)=%.4f" $net [dict get $sizing op_vbe]]}
+    foreach {net drop} $hydsize::block::below_vdd {lappend nodes ".nodeset v(xdut.$net)=\{vdd-$drop\}"}
+    lappend nodes ".nodeset v(xdut.ctrl1)=0" ".nodeset v(xdut.ctrl2)=0"
+
+    set decks [lsort [glob -nocomplain -directory $folder *.sp]]
+    if {![llength $decks]} {error "$folder holds no bench deck"}
+    foreach deck $decks {
+        set handle [open $deck r]
+        set lines [split [read $handle] \n]
+        close $handle
+        set start [lsearch -exact $lines "* PARAMETERS"]
+        set end [lsearch -exact $lines "* END PARAMETERS"]
+        if {$start < 0 || $end < $start} {error "$deck: no '* PARAMETERS' block"}
+        set keep {}
+        foreach line [lrange $lines [expr {$start + 1}] [expr {$end - 1}]] {
+            if {![string match -nocase .nodeset* $line]} {lappend keep $line}
+        }
+        if {[lindex $lines end] eq {}} {set lines [lrange $lines 0 end-1]}
+        set lines [concat [lrange $lines 0 $start] $keep $nodes [lrange $lines $end end]]
+        hydsize::save_lines $deck $lines
+    }
 }

@@ -18,6 +18,8 @@ set sizing(r1) 113646
 set sizing(r2) 521739
 set sizing(rout) 666667
 set sizing(ic1) 7.40312e-07
+set sizing(op_vref) 0.802153
+set sizing(op_vbe) 0.65738
 set sizing(r_pattern) {
     {d rout r2x r2y rout r2x r2y rout r1 r2x r2y rout r2x rout r2y rout r2x r2y rout r2x r2y rout r1 r2x r2y rout rout r2x r2y rout r2x r2y rout r2x r2y rout r2x r2y rout r1 rout r2x r2y rout r2x r2y rout r2x r2y rout r2x r2y rout rout r2x r2y d}
     {d r1 rout r2x r2y rout r2x r2y rout rout r2x r2y rout r2x r2y rout r1 r2x r2y rout r2x r2y rout rout r2x r2y rout r2x r2y rout r2x r2y rout r1 r2x rout r2y rout r2x r2y rout r2x r2y rout r2x r2y rout r1 rout r2x r2y rout r2x r2y rout r2x d}
@@ -26,4 +28,74 @@ set sizing(r_pattern) {
     {d r1 rout r2y r2x rout r2y r2x rout r2y r2x rout rout r2y r2x r1 rout r2y r2x rout r2y r2x rout r2y r2x rout rout r2y r2x r1 rout r2y r2x rout r2y r2x rout r2y rout r2x rout r2y r2x rout r2y r2x rout r1 r2y r2x rout rout r2y r2x rout r2y d}
     {d r2x rout r2y r2x rout r2y r2x rout r1 rout r2y r2x rout r2y r2x rout r2y r2x rout r2y rout r2x r1 rout r2y r2x rout r2y r2x rout r2y r2x rout rout r2y r2x rout r2y r2x r1 rout r2y r2x rout r2y r2x rout rout r2y r2x rout r2y r2x rout r1 d}
     {d r2y r2x rout rout r2y r2x rout r2y r2x rout r2y r2x rout r2y r2x rout r1 rout r2y r2x rout r2y r2x rout r2y r2x rout r2y r2x rout rout r2y r2x r1 rout r2y r2x rout r2y r2x rout r2y rout r2x rout r2y r2x r1 rout r2y r2x rout r2y r2x rout d}
+}
+set sizing(mirror_units) 5
+set sizing(output_units) 3
+set sizing(rb_units) 80
+set sizing(re_units) 83
+set sizing(cea) {40 40}
+set sizing(comp) {10 10}
+set sizing(mos) {
+    xm1       {8 16 5}
+    xm2       {8 16 5}
+    xm3       {8 16 3}
+    xm3b      {2 16 1}
+    xc1       {20 4 5}
+    xc2       {20 4 5}
+    xc3       {10 2 3}
+    xb        {5 4 1}
+    xn1c      {4 2 1}
+    xn1       {1 32 1}
+    xn2c      {4 2 1}
+    xn2       {1 32 1}
+    xl        {2 16 1}
+    xlc       {5 4 1}
+    xpc       {0.5 8 1}
+    xpcs      {2 32 1}
+    xpcn      {2 16 1}
+    xnpc      {3 16 1}
+    xa1       {20 4 1}
+    xa2       {20 4 1}
+    xat       {4 4 4}
+    xa3       {8 8 1}
+    xa4       {8 8 1}
+    xa5       {8 8 1}
+    xa5c      {8 2 1}
+    xa6       {8 8 1}
+    xa6c      {8 2 1}
+    xa7c      {16 4 1}
+    xa7       {2 32 1}
+    xa8       {2 32 1}
+    xa8c      {16 4 1}
+    xpco      {0.5 32 1}
+    xnpco     {1 4 1}
+    xnc       {0.5 96 1}
+    xpnc      {1 4 1}
+    xbp1      {4 4 1}
+    xbp2      {4 4 1}
+    xbn1      {4 4 1}
+    xbn2      {4 4 4}
+    xrs1      {0.5 50 1}
+    xrs2      {0.5 50 1}
+    xrs3      {0.5 50 1}
+    xrs4      {0.5 50 1}
+    xsn       {1 8 1}
+    xsp       {0.5 16 1}
+    xself1    {1 8 1}
+    xself2    {1 8 1}
+    xclamp1   {4 4 1}
+    xsu1      {1 2 1}
+    xsu1k     {2 8 1}
+    xsd       {2 8 1}
+    xsm       {2 8 1}
+    xsr       {0.5 16 1}
+    xself3    {1 8 1}
+    xclamp2   {1 4 1}
+    xclamp2b  {4 4 1}
+    xsu2      {1 2 1}
+    xcl       {4 8 1}
+    xsu2b     {1 2 1}
+    xsk       {4 8 3}
+    xboost    {1 2 1}
+    xbt       {4 4 6}
 }

@@ -30,7 +30,7 @@ proc files {folder} {
 # later, so make takes the schematics and the sizing as they are.
 proc tree {name} {
     set copy [scratch $name]
-    foreach part {Makefile bin hydsize design targets} {
+    foreach part {Makefile bin hydsize design targets benches} {
         file copy [file join $::root $part] $copy
     }
     set ::base [expr {[clock seconds] - 100}]
@@ -136,13 +136,16 @@ test netlist-missing-key {a sizing without the key the count needs} -body {
 # SCHEMATICS THAT MUST FAIL IN THE MAKEFILE RULE
 # Cut in its first instance line, the schematic still netlists with status 0,
 # and xschem writes '.subckt bgr_q' with no port and no device.
+# Since the block's symbols joined the library path, xschem itself stops on
+# this schematic; before, it ended with status 0 and the sizing check caught
+# the empty cell. Either way the rule must fail and leave no netlist.
 test netlist-make-garbled {a truncated schematic fails the rule and leaves no netlist} -body {
     set copy [tree netlist-garbled]
     stale $copy
     set text [schematic]
     garble $copy [string range $text 0 [expr {[string first "\nC \{" $text] + 12}]]
     outcome $copy {*}[run_make $copy build/netlist/bgr_q.spice]
-} -match glob -result {1 {hydsize: build/netlist/bgr_q.spice: .subckt bgr_q is empty} 0}
+} -match regexp -result {^1 (\{hydsize: build/netlist/bgr_q.spice: .subckt bgr_q is empty\}|\{\}) 0$}
 
 # With one symbol that the kit lacks, xschem netlists every other device,
 # writes the comment '*  QD1 -  nosuch  IS MISSING !!!!' in place of QD1 and

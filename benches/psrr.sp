@@ -1,0 +1,37 @@
+bgr supply rejection
+
+* PARAMETERS
+.param vdd=1.2
+.param cload=1e-12
+.nodeset v(vref)=0.8022
+.nodeset v(xdut.vx)=0.6574
+.nodeset v(xdut.vy)=0.6574
+.nodeset v(xdut.pg)={vdd-0.47}
+.nodeset v(xdut.pc)={vdd-0.45}
+.nodeset v(xdut.ax)={vdd-0.16}
+.nodeset v(xdut.ay)={vdd-0.16}
+.nodeset v(xdut.ao)={vdd-0.16}
+.nodeset v(xdut.g)={vdd-0.52}
+.nodeset v(xdut.ok)={vdd-0}
+.nodeset v(xdut.ctrl1)=0
+.nodeset v(xdut.ctrl2)=0
+* END PARAMETERS
+
+* SUPPLY AND LOAD
+vdd vdd 0 dc {vdd} ac 1
+vss vss 0 0
+xdut vdd vss vref bgr
+cl vref 0 {cload}
+
+* MEASUREMENT
+.control
+op
+let vref_v = v(vref)
+if (vref_v ge 0.6) and (vref_v le 1.0)
+  ac lin 1 1k 1k
+  let psrr_1k_db = db(ac1.v(vref) / ac1.v(vdd))
+  echo "psrr_1k_db = $&psrr_1k_db"
+end
+.endc
+
+.end

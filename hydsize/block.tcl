@@ -1,0 +1,196 @@
+namespace eval hydsize::block {
+    # DEVICES OF THE BLOCK
+    # name, kit symbol, nets in the symbol's pin order, size class. The
+    # class names the row of the geometry table below; "mirror" and "output"
+    # take their multiplicity from the current budget.
+    variable devices {
+        xq      bgr_q        {vy vq2 vss}                core
+        xr      bgr_r        {vx vy vq2 vref vss}        core
+
+        xm1     sg13_lv_pmos {ax pg vdd vdd}             mirror
+        xm2     sg13_lv_pmos {ay pg vdd vdd}             mirror
+        xm3     sg13_lv_pmos {ao pg vdd vdd}             output
+        xm3b    sg13_lv_pmos {ao pg vdd vdd}             quarter
+        xc1     sg13_lv_pmos {vx pc ax ax}               cascode
+        xc2     sg13_lv_pmos {vy pc ay ay}               cascode
+        xc3     sg13_lv_pmos {vref g ao ao}              cascode_out
+        xb      sg13_lv_pmos {nb pc ao ao}               sense
+        xn1c    sg13_lv_nmos {nb ncas sn1 vss}           boost_cascode
+        xn1     sg13_lv_nmos {sn1 nb vss vss}            boost_mirror
+        xn2c    sg13_lv_nmos {g ncas sn2 vss}            boost_cascode
+        xn2     sg13_lv_nmos {sn2 nb vss vss}            boost_mirror
+        xl      sg13_lv_pmos {gl pg vdd vdd}             quarter
+        xlc     sg13_lv_pmos {g pc gl gl}                sense
+        xpc     sg13_lv_pmos {pc pc vdd vdd}             pc_replica
+        xpcs    sg13_lv_pmos {pcn pg vdd vdd}            eighth
+        xpcn    sg13_lv_nmos {pcn pcn vss vss}           pc_mirror
+        xnpc    sg13_lv_nmos {pc pcn vss vss}            pc_sink
+
+        xa1     sg13_lv_nmos {d1 vx t vss}               pair
+        xa2     sg13_lv_nmos {d2 vy t vss}               pair
+        xat     sg13_lv_nmos {t nbias vss vss}           tail
+        xa3     sg13_lv_pmos {d1 d1 vdd vdd}             load
+        xa4     sg13_lv_pmos {d2 d2 vdd vdd}             load
+        xa5     sg13_lv_pmos {s5 d1 vdd vdd}             load
+        xa5c    sg13_lv_pmos {pg pco s5 s5}              amp_pcascode
+        xa6     sg13_lv_pmos {s6 d2 vdd vdd}             load
+        xa6c    sg13_lv_pmos {e2 pco s6 s6}              amp_pcascode
+        xa7c    sg13_lv_nmos {e2 ncas s7 vss}            amp_ncascode
+        xa7     sg13_lv_nmos {s7 e2 vss vss}             amp_nmirror
+        xa8     sg13_lv_nmos {s8 e2 vss vss}             amp_nmirror
+        xa8c    sg13_lv_nmos {pg ncas s8 vss}            amp_ncascode
+        xpco    sg13_lv_pmos {pco pco vdd vdd}           pco_replica
+        xnpco   sg13_lv_nmos {pco nbias vss vss}         bias_quarter
+        xnc     sg13_lv_nmos {ncas ncas vss vss}         ncas_replica
+        xpnc    sg13_lv_pmos {ncas pbias vdd vdd}        pbias_quarter
+        xcea    cap_cmim     {pg vdd}                    cea
+        xccg    cap_cmim     {g vdd}                     comp
+
+        xbp1    sg13_lv_pmos {nbias pbias vdd vdd}       bias_p
+        xbp2    sg13_lv_pmos {pbias pbias vdd vdd}       bias_p
+        xbn1    sg13_lv_nmos {nbias nbias vss vss}       bias_n
+        xbn2    sg13_lv_nmos {pbias nbias rb vss}        bias_nk
+        xrb     rppd         {rb vss}                    rb_chain
+
+        xrs1    sg13_lv_pmos {rs1 vss vdd vdd}           self_load
+        xrs2    sg13_lv_pmos {rs2 vss rs1 vdd}           self_load
+        xrs3    sg13_lv_pmos {rs3 vss rs2 vdd}           self_load
+        xrs4    sg13_lv_pmos {sn vss rs3 vdd}            self_load
+        xsn     sg13_lv_nmos {sn sn vss vss}             self_n
+        xsp     sg13_lv_nmos {sp sn vss vss}             self_nsmall
+        xself1  sg13_lv_pmos {sp sp vdd vdd}             self_p
+        xself2  sg13_lv_pmos {ctrl1 sp vdd vdd}          self_p
+        xclamp1 sg13_lv_nmos {ctrl1 nbias vss vss}       bias_n
+        xsu1    sg13_lv_nmos {pbias ctrl1 su1 vss}       switch
+        xsu1k   sg13_lv_nmos {su1 sn vss vss}            self_sink
+        xqs     npn13G2      {qc vy qe vss}              sense_npn
+        xre     rppd         {qe vss}                    re_chain
+        xsd     sg13_lv_pmos {qc qc vdd vdd}             sense_diode
+        xsm     sg13_lv_pmos {ok qc vdd vdd}             sense_diode
+        xsr     sg13_lv_nmos {ok sn vss vss}             release_ref
+        xself3  sg13_lv_pmos {ctrl2 sp vdd vdd}          self_p
+        xclamp2 sg13_lv_nmos {ctrl2 ok cb vss}           clamp_switch
+        xclamp2b sg13_lv_nmos {cb nbias vss vss}         bias_n
+        xsu2    sg13_lv_nmos {pg ctrl2 cl vss}           switch
+        xcl     sg13_lv_pmos {cl cl vdd vdd}             clamp_replica
+        xsu2b   sg13_lv_nmos {cl ctrl2 ck vss}           switch
+        xsk     sg13_lv_nmos {ck sn vss vss}             pulldown
+        xboost  sg13_lv_nmos {t ctrl2 tb vss}            switch
+        xbt     sg13_lv_nmos {tb nbias vss vss}          boost_tail
+    }
+
+    # GEOMETRY
+    # class: width um, length um, multiplicity (0: from the budget)
+    variable geometry {
+        mirror        {8    16  0}
+        output        {8    16  0}
+        eighth        {2    32  1}
+        quarter       {2    16  1}
+        cascode       {20   4   0}
+        cascode_out   {10   2   0}
+        sense         {5    4   1}
+        boost_cascode {4    2   1}
+        boost_mirror  {1    32  1}
+        pc_mirror     {2    16  1}
+        pc_replica    {0.5  8   1}
+        pc_sink       {3    16  1}
+        pair          {20   4   1}
+        tail          {4    4   4}
+        load          {8    8   1}
+        amp_pcascode  {8    2   1}
+        amp_ncascode  {16   4   1}
+        amp_nmirror   {2    32  1}
+        pco_replica   {0.5  32  1}
+        bias_quarter  {1    4   1}
+        ncas_replica  {0.5  96  1}
+        pbias_quarter {1    4   1}
+        bias_p        {4    4   1}
+        bias_n        {4    4   1}
+        bias_nk       {4    4   4}
+        self_load     {0.5  50  1}
+        self_n        {1    8   1}
+        self_nsmall   {0.5  16  1}
+        self_p        {1    8   1}
+        self_sink     {2    8   1}
+        sense_diode   {2    8   1}
+        release_ref   {0.5  16  1}
+        clamp_switch  {1    4   1}
+        switch        {1    2   1}
+        clamp_replica {4    8   1}
+        pulldown      {4    8   3}
+        boost_tail    {4    4   6}
+    }
+
+    # BUDGET
+    variable unit_current 0.4e-6   ;# one mirror device, 27 C, tt
+    variable bias_current 0.142e-6 ;# constant-gm branch, Eq. 3.52
+    variable bias_ratio 4          ;# K of the constant-gm pair
+    variable slope 1.5             ;# subthreshold slope factor of the pair
+    variable sense_current 0.12e-6 ;# release sensor at the final point
+    variable cea {40 40}           ;# C_EA, um; 40 x 40 um is about 2.4 pF
+    variable comp {10 10}          ;# output cascode gate to vdd, about 0.15 pF
+
+    # NODESET VALUES BELOW VDD
+    # hydsize has no MOS model, so these come from the block's operating
+    # point at tt and 27 C. The core nodes and vref are predicted.
+    variable below_vdd {pg 0.47 pc 0.45 ax 0.16 ay 0.16 ao 0.16 g 0.52 ok 0}
+}
+
+proc hydsize::block::kt_q {celsius} {
+    return [expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
+}
+
+# Device sizes of the block for a solved core.
+proc hydsize::block::size {sizes} {
+    variable geometry
+    variable devices
+    variable unit_current
+    variable bias_current
+    variable bias_ratio
+    variable slope
+    variable sense_current
+    variable cea
+    variable comp
+
+    foreach key {branch alpha unit_ohm ic1} {
+        if {![dict exists $sizes $key]} {error "the core solution has no $key"}
+        hydsize::numbers::positive $key [dict get $sizes $key]
+    }
+    set branch [dict get $sizes branch]
+    set mirror [expr {round($branch / $unit_current)}]
+    set output [expr {round([dict get $sizes alpha] * $branch / $unit_current)}]
+    if {$mirror < 1 || $output < 1} {
+        error [format "a core branch of %.3g uA leaves no whole mirror unit of %.3g uA" \
+            [expr {$branch * 1e6}] [expr {$unit_current * 1e6}]]
+    }
+
+    set mos [dict create]
+    foreach {name symbol nets class} $devices {
+        if {$symbol ni {sg13_lv_pmos sg13_lv_nmos}} continue
+        lassign [dict get $geometry $class] width length count
+        if {$count == 0} {
+            set count [expr {$class in {output cascode_out} ? $output : $mirror}]
+        }
+        dict set mos $name [list $width $length $count]
+    }
+
+    # Eq. 3.52 with the weak-inversion gate-voltage difference
+    set vt [kt_q 27]
+    set rb [expr {$slope * $vt * log($bias_ratio) / $bias_current}]
+    set rbUnits [expr {round($rb / [dict get $sizes unit_ohm])}]
+
+    # the sensor copies Q1 with its emitter degenerated
+    set ic1 [dict get $sizes ic1]
+    if {$ic1 <= $sense_current} {
+        error [format "Q1 carries %.3g uA, no more than the release sensor's %.3g uA" \
+            [expr {$ic1 * 1e6}] [expr {$sense_current * 1e6}]]
+    }
+    set re [expr {$vt * log($ic1 / $sense_current) / $sense_current}]
+    set reUnits [expr {round($re / [dict get $sizes unit_ohm])}]
+
+    foreach {key value} [list rb_units $rbUnits re_units $reUnits] {
+        if {$value < 1} {error "$key came out as $value"}
+    }
+    return [dict create mirror_units $mirror output_units $output mos $mos \
+        rb_units $rbUnits re_units $reUnits cea $cea comp $comp]
+}

@@ -1,0 +1,7 @@
+.subckt bgr vdd vss vref
+* settles near 47 us, falls to 0 V from 200 us
+venable enable vss pwl(0 1 200u 1 201u 0)
+btarget target vss v = v(vdd, vss) * v(enable, vss) * 2 / 3
+rfilter target vref 10k
+cfilter vref vss 1n
+.ends

@@ -1,0 +1,7 @@
+.subckt bgr vdd vss vref
+* settles near 47 us, dips from 61 us, back in the band near 125.6 us
+btarget target vss v = v(vdd, vss) * 2 / 3
+vdip drive target pwl(0 0 60u 0 61u -0.1 100u -0.1 101u 0)
+rfilter drive vref 10k
+cfilter vref vss 1n
+.ends

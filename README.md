@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 ```
 make          # characterise (when the kit or the script changed), size, write, netlist, lay out
-make test     # hydsize's tcltest suite, then signoff run signoff/bgr.toml
+make test     # hydsize's tcltest suite, the bench tests, then signoff run signoff/bgr.toml
 ```
 
 `.ci/run` installs what is missing and runs both.
@@ -34,13 +34,13 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 ```
 bin/hydsize characterise [--kit ihp-sg13g2] [--out hydsize/tech/sg13g2.tcl]
 bin/hydsize size targets/bgr.targets [--kit ihp-sg13g2] [--out design/bgr/sizing.tcl]
-bin/hydsize write [--sizing design/bgr/sizing.tcl] [--out design/bgr]
+bin/hydsize write [--sizing design/bgr/sizing.tcl] [--out design/bgr] [--benches benches]
 bin/hydsize netlist CELL NETLIST [--sizing design/bgr/sizing.tcl]
 ```
 
 hydsize, like the Makefile, looks for the kit under `$PDK_ROOT` and takes /opt/pdk where it is not set. `netlist` checks a netlist that xschem wrote against the sizing, and the Makefile runs it after every netlist.
 
-`characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners. It writes `hydsize/tech/sg13g2.tcl`. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch` and `design/bgr/bgr_r.sch` from it. All three generated files are committed.
+`characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners. It writes `hydsize/tech/sg13g2.tcl`. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch`, `design/bgr/bgr_r.sch`, their symbols and the whole block `design/bgr/bgr.sch` from it, and with `--benches` it writes the `.nodeset` lines of each bench's parameter block from the predicted operating point. All generated files are committed, and the Makefile runs `write` with `--benches benches`.
 
 The target table has one row a quantity, `name value unit`, with plain decimal numbers.
 
@@ -66,6 +66,7 @@ The solver works in these steps.
 - N is the one with the lower gain from the amplifier input to vref.
 - Resistors are rounded to whole rppd units. R1 and each part of R2 take even counts, so the array stays point-symmetric.
 - vref and the box drift are predicted again from the rounded values.
+- The mirror takes whole units of 0.4 uA from the branch current and alpha, the bias resistor follows Eq. 3.52 for 0.142 uA, and the release sensor's emitter resistor puts 0.12 uA in the sensor. Every other device of the block takes its geometry from the table in `hydsize/block.tcl`.
 
 ## Layout
 
@@ -75,3 +76,20 @@ The solver works in these steps.
 |---|---|---|
 | bgr_q | vy, vq2, vss | Q1 at the centre of a 5 x 5 npn13G2 array (3 x 3 for N = 8), Q2 around it, a ring of dummies |
 | bgr_r | vx, vy, vq2, vo, vss (vtx, vty at t < 1) | R1, both R2 and Rout as one point-symmetric rppd array, a dummy at both ends of every row |
+
+The whole block `bgr` (ports vdd, vss, vref) has no layout yet. doc/block.md describes its circuit and doc/datasheet.md its figures on the schematic.
+
+## Benches
+
+The benches in `benches/` are plain ngspice decks that instantiate `xdut vdd vss vref bgr`. signoff runs them at every corner and temperature of the specification.
+
+| Bench | Prints |
+|---|---|
+| op | vref_mv, iq_ua |
+| tempco | drift_ppm, vref_tmin_mv, vref_27c_mv, vref_tmax_mv |
+| line | line_mv_per_v |
+| psrr | psrr_1k_db |
+| noise | noise_10k_uv |
+| startup | settle_us |
+
+Each prints only at the live operating point (vref between 0.6 V and 1.0 V, at every point of a sweep and at the start-up's final value). `tests/benches/run.sh` runs the decks on the cases in `tests/cases/` (a dead circuit, one without a start-up net, a live one, a late return into the band and a collapse) and `tests/benches/restart.sh` restarts the block after a 5 us dip of the supply. `tests/benches/run.sh BENCH NETLIST [CORNER] [NAME=VALUE ...]` runs one deck by hand with the corner's models and parameters in the order signoff uses. It leaves out the `[spice]` options of `signoff/bgr.toml`, so a deck that needs them carries its own.
