@@ -1,3 +1,5 @@
+* Written by xschem from design/bgr/bgr_q.sch and bgr_r.sch (make netlist) and
+* kept as it was on 2026-12-22, so the bench cases do not follow later resizes.
 .subckt bgr_q vy vq2 vss
 *.PININFO vy:B vq2:B vss:B
 XQD1 vss vss vss vss npn13G2 Nx=1
