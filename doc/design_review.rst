@@ -232,15 +232,16 @@ Review of the block plan
        output current
      - psrr_1k -37 to -42 dB in the reviewer's bench
      - high
-     - xl cascoded (xlc). A cascoded pc sink was tried and stopped the
-       start-up at fast, -40 C, so it is not used.
+     - xl cascoded (xlc). A cascoded pc sink, tried together with a
+       0.6 pF cap from pc to vdd, left the block dead after a 1 us ramp at
+       fast and fast_rhigh, -40 C, so neither is used.
      - psrr_1k/schematic and line_regulation/schematic, met in schematic run 3
    * - B4
      - pc is a slow node inside the main loop
      - Phase margin 36.5 deg at slow, -40 C with an ideal amplifier
      - high
-     - A cap from pc to vdd was tried with B3 and stopped the start-up; not
-       used
+     - The cap from pc to vdd was tried only together with the cascoded pc
+       sink of B3, which stopped the start-up; not used
      - Not covered: no loop-gain run. The start-up transients of schematic
        run 3 settle within 27 us at every corner.
    * - B5

@@ -91,7 +91,10 @@ The regulated output cascode was probed once outside signoff with `doc/probes/ou
 
 The branch keeps well over 250 Mohm, but at 100 C and 1.08 V the output cascode runs at 0.05 to 0.08 V, inside its knee, and only the regulation loop keeps the branch's resistance up. This is listed as open in `signoff/pending`.
 
+## Corner crossings
+
+`doc/probes/crossings.sh` ran the op bench on the schematic at every crossing of the MOS corners (tt, ss, ff, sf, fs), the res and hbt corners (typ, bcs, wcs), both supply ends (1.08 V, 1.32 V) and both temperature ends (-40 C, 100 C), 180 crossings in all, with the cap corner at typ. In run "crossings 2026-12-23" the block was live at every crossing. vref ran from 794.0 mV (sf, res wcs, hbt bcs, 1.08 V, 100 C) to 813.3 mV (fs, res bcs, hbt wcs, 1.32 V, 100 C), and the supply current reached 9.70 uA at most (ff, res bcs, hbt wcs, 1.32 V, 100 C). Both rows hold there. The other benches were not run at the crossings.
+
 ## Not measured here
 
 - Nothing after extraction, and no area, because the block is not laid out.
-- The corner crossings outside the locked corners.
