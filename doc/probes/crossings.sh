@@ -1,9 +1,6 @@
 #!/usr/bin/env bash
 set -u
 
-# The op bench on the schematic at every crossing of the corner ranges:
-# MOS, res and hbt corners, both supply ends and both temperature ends.
-# Prints one line a crossing: the corners, vref_mv and iq_ua, or "dead".
 root=$(cd "$(dirname "$0")/../.." && pwd)
 netlist=${1:-$root/build/netlist/bgr.spice}
 work=$root/build/crossings

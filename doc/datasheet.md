@@ -29,6 +29,8 @@ Worst value over the eight corners and three temperatures, with the corner where
 | drift_mismatch (stretch) | at most 40 ppm/C, 30 samples | 122 ppm/C, 13 samples above 40 | tt, sample 24 | missed |
 | area (stretch) | at most 20,000 um2 | not measured | no layout | |
 
+The spread of vref comes mostly from the HBTs. In run "mismatch split 2026-12-23" (`doc/probes/mismatch_split.sh`, 16 seeds of the tt operating point each, mismatch on one kind of device at a time) the sigma of vref was 10.5 mV with HBT mismatch alone, 5.4 mV with MOS mismatch alone and 0.8 mV with resistor mismatch alone, against 12.6 mV with all three (signoff's 30 samples in schematic run 3 give 14.4 mV). Q1 is a single npn13G2, so its VBE mismatch against the Q2 array reaches vref through the core's gain.
+
 The supply rejection at fast_lv and -40 C and the noise at slow and 100 C have the least margin. Both come from the mirror. The output stack has only 0.28 V at 1.08 V, so the mirror units run near their knee, and their channel noise is what a lower current density would have bought back.
 
 ## Corners
