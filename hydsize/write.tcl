@@ -274,6 +274,9 @@ proc hydsize::write::benches {sizingPath folder} {
 
     set decks [lsort [glob -nocomplain -directory $folder *.sp]]
     if {![llength $decks]} {error "$folder holds no bench deck"}
+
+    # every deck is read and checked before any is written
+    set written [dict create]
     foreach deck $decks {
         set handle [open $deck r]
         set lines [split [read $handle] \n]
@@ -286,7 +289,7 @@ proc hydsize::write::benches {sizingPath folder} {
             if {![string match -nocase .nodeset* $line]} {lappend keep $line}
         }
         if {[lindex $lines end] eq {}} {set lines [lrange $lines 0 end-1]}
-        set lines [concat [lrange $lines 0 $start] $keep $nodes [lrange $lines $end end]]
-        hydsize::save_lines $deck $lines
+        dict set written $deck [concat [lrange $lines 0 $start] $keep $nodes [lrange $lines $end end]]
     }
+    dict for {deck lines} $written {hydsize::save_lines $deck $lines}
 }

@@ -121,6 +121,18 @@ test block-benches-no-block {a deck without a parameter block is refused} -body 
     hydsize::write::benches [file join $root design bgr sizing.tcl] [deck noblock "title\nxdut vdd vss vref bgr\n"]
 } -returnCodes error -match glob -result {*no '\* PARAMETERS' block}
 
+test block-benches-nothing-written {a deck without a block stops the write before any deck changes} -body {
+    set benches [deck mixed "title\n* PARAMETERS\n.nodeset v(vref)=0.5\n* END PARAMETERS\n"]
+    set handle [open [file join $benches b.sp] w]
+    puts -nonewline $handle "title\nxdut vdd vss vref bgr\n"
+    close $handle
+    catch {hydsize::write::benches [file join $root design bgr sizing.tcl] $benches} message
+    set handle [open [file join $benches a.sp] r]
+    set text [read $handle]
+    close $handle
+    list [string match {*b.sp: no '\* PARAMETERS' block} $message] $text
+} -result [list 1 "title\n* PARAMETERS\n.nodeset v(vref)=0.5\n* END PARAMETERS\n"]
+
 test block-benches-none {a folder with no deck is refused} -body {
     file mkdir [file join $folder empty]
     hydsize::write::benches [file join $root design bgr sizing.tcl] [file join $folder empty]
