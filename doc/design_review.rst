@@ -114,9 +114,11 @@ that guards it is not built. "Schematic run 3" is the signoff run of
      - One dVBE model feeds every step, Eq. 3.18 test on the thesis's Fig. 3.4
        case, R2 fault as a build script
      - Test eq318-fig34 (k = 10.86). Fault n_for_ln_n_test in signoff/bgr.toml
-       fails the test suite with "is ln N in the dVBE model?". The entries
-       against spec:drift are not entries yet (pending rows
-       project:fault:r2_off_20pct and project:fault:n_for_ln_n).
+       fails the test suite with "is ln N in the dVBE model?". Faults
+       r2_off_20pct (tests/faults/r2_off_20pct.tcl) and n_for_ln_n (the same
+       patch, then make netlist) fail spec:drift/schematic: 217 to 268 ppm/C
+       under the first, and no drift_ppm at any corner under the second,
+       whose block leaves the live window (faults run of 2026-12-23).
    * - 10
      - The HBT model's self-heating node needs gmin stepping at 80 C and above
      - Fresh operating points at 80 to 100 C print a NaN message
