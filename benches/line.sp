@@ -36,12 +36,13 @@ let supply_step = (supply_high - supply_low) / steps
 op
 dc vdd $&supply_low $&supply_high $&supply_step
 set sweep_plot = $curplot
-let live_op = (op1.v(vref) ge 0.6) and (op1.v(vref) le 1.0)
+let live_op = (op1.v(vref) ge 0.6) and (op1.v(vref) le 1.0) and (op1.v(xdut.ctrl2) lt 0.3)
 let sweep = v(vdd)
 let points = length(sweep)
 let last = points - 1
 let reached = (points eq steps + 1) and (abs(sweep[last] - supply_high) lt 1e-6)
 let vref_v = v(vref)
+let ctrl2_v = v(xdut.ctrl2)
 
 * POINTS OFF THE LIVE BRANCH
 * Where Newton fails, the sweep restarts the point by gmin stepping from
@@ -58,6 +59,7 @@ if live_op and reached
       set point_plot = $curplot
       setplot $sweep_plot
       let vref_v[index] = {$point_plot}.v(vref)
+      let ctrl2_v[index] = {$point_plot}.v(xdut.ctrl2)
       destroy $point_plot
       let repaired = repaired + 1
     end
@@ -67,7 +69,7 @@ if live_op and reached
 end
 
 * REGULATION
-let live = (vecmin(vref_v) ge 0.6) and (vecmax(vref_v) le 1.0)
+let live = (vecmin(vref_v) ge 0.6) and (vecmax(vref_v) le 1.0) and (vecmax(ctrl2_v) lt 0.3)
 if live_op and reached and live
   let line_mv_per_v = (vecmax(vref_v) - vecmin(vref_v)) / (supply_high - supply_low) * 1000
   echo "line_mv_per_v = $&line_mv_per_v"

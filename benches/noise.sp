@@ -27,7 +27,9 @@ cl vref 0 {cload}
 .control
 op
 let vref_v = v(vref)
-if (vref_v ge 0.6) and (vref_v le 1.0)
+* ctrl2 high means the start-up still holds the mirror gate
+let released = v(xdut.ctrl2) lt 0.3
+if (vref_v ge 0.6) and (vref_v le 1.0) and released
   noise v(vref) vdd lin 1 10k 10k
   let noise_10k_uv = noise1.onoise_spectrum * 1e6
   echo "noise_10k_uv = $&noise_10k_uv"

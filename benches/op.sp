@@ -27,7 +27,9 @@ cl vref 0 {cload}
 .control
 op
 let vref_v = v(vref)
-if (vref_v ge 0.6) and (vref_v le 1.0)
+* ctrl2 high means the start-up still holds the mirror gate
+let released = v(xdut.ctrl2) lt 0.3
+if (vref_v ge 0.6) and (vref_v le 1.0) and released
   let vref_mv = vref_v * 1000
   let iq_ua = -i(vdd) * 1e6
   echo "vref_mv = $&vref_mv"

@@ -27,7 +27,9 @@ cl vref 0 {cload}
 .control
 op
 let vref_v = v(vref)
-if (vref_v ge 0.6) and (vref_v le 1.0)
+* ctrl2 high means the start-up still holds the mirror gate
+let released = v(xdut.ctrl2) lt 0.3
+if (vref_v ge 0.6) and (vref_v le 1.0) and released
   ac lin 1 1k 1k
   let psrr_1k_db = db(ac1.v(vref) / ac1.v(vdd))
   echo "psrr_1k_db = $&psrr_1k_db"

@@ -46,7 +46,7 @@ let points = length(vref_v)
 let band = 0.01 * final
 let outside = abs(vref_v - final) gt band
 let reached = abs(times[points - 1] - stop_time) lt 1e-9
-let live = (final ge 0.6) and (final le 1.0)
+let live = (final ge 0.6) and (final le 1.0) and (op1.v(xdut.ctrl2) lt 0.3)
 if reached and live and (outside[points - 1] eq 0)
   let last = vecmax(outside * vector(points))
   let edge = final - band

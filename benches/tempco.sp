@@ -35,12 +35,13 @@ cl vref 0 {cload}
 op
 dc temp $&temp_low $&temp_high 1
 set sweep_plot = $curplot
-let live_op = (op1.v(vref) ge 0.6) and (op1.v(vref) le 1.0)
+let live_op = (op1.v(vref) ge 0.6) and (op1.v(vref) le 1.0) and (op1.v(xdut.ctrl2) lt 0.3)
 let sweep = "temp-sweep"
 let points = length(sweep)
 let last = points - 1
 let reached = (points eq floor(temp_high - temp_low + 0.5) + 1) and (abs(sweep[last] - temp_high) lt 1e-6)
 let vref_v = v(vref)
+let ctrl2_v = v(xdut.ctrl2)
 
 * POINTS OFF THE LIVE BRANCH
 * Where Newton fails, the sweep restarts the point by gmin stepping from
@@ -57,6 +58,7 @@ if live_op and reached
       set point_plot = $curplot
       setplot $sweep_plot
       let vref_v[index] = {$point_plot}.v(vref)
+      let ctrl2_v[index] = {$point_plot}.v(xdut.ctrl2)
       destroy $point_plot
       let repaired = repaired + 1
     end
@@ -66,7 +68,7 @@ if live_op and reached
 end
 
 * DRIFT
-let live = (vecmin(vref_v) ge 0.6) and (vecmax(vref_v) le 1.0)
+let live = (vecmin(vref_v) ge 0.6) and (vecmax(vref_v) le 1.0) and (vecmax(ctrl2_v) lt 0.3)
 let inside = (temp_low le 27) and (temp_high ge 27)
 if live_op and reached and live and inside
   let index = floor(27 - temp_low)

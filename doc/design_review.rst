@@ -105,8 +105,10 @@ that guards it is not built. "Schematic run 3" is the signoff run of
      - Final value from an operating point in the same deck, guard on it, a case
        with the start-up net cut
      - benches/startup.sp takes the final value from an operating point and
-       prints settle_us only when it lies in the window. tests/benches/run.sh
-       keeps the dead and the no-start cases, on which it prints nothing.
+       prints settle_us only when it lies in the window. Every bench also
+       requires the start-up released (ctrl2 below 0.3 V). tests/benches/run.sh
+       keeps the dead, the no-start and the stuck-in-start-up cases, on which
+       no bench prints a figure.
    * - 9
      - The planted faults may not fail their row
      - With ln N only in the seed of k, n_for_ln_n leaves the sizes unchanged

@@ -26,6 +26,12 @@ dead     psrr
 dead     noise
 dead     startup
 nostart  startup
+stuck    op
+stuck    tempco
+stuck    line
+stuck    psrr
+stuck    noise
+stuck    startup
 late     startup  settle_us=124:125.2
 collapse startup
 "

@@ -1,4 +1,6 @@
 .subckt bgr vdd vss vref
+* the benches read the start-up's ctrl2; this case holds it released
+vctrl2 ctrl2 vss 0
 * settles near 47 us, falls to 0 V from 200 us
 venable enable vss pwl(0 1 200u 1 201u 0)
 btarget target vss v = v(vdd, vss) * v(enable, vss) * 2 / 3

@@ -1,6 +1,8 @@
 .include bench_cells.spice
 
 .subckt bgr vdd vss vref
+* the benches read the start-up's ctrl2; this case holds it released
+vctrl2 ctrl2 vss 0
 * core
 xq vy vq2 vss bgr_q
 xr vx vy vq2 vref vss bgr_r

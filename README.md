@@ -92,4 +92,4 @@ The benches in `benches/` are plain ngspice decks that instantiate `xdut vdd vss
 | noise | noise_10k_uv |
 | startup | settle_us |
 
-Each prints only at the live operating point (vref between 0.6 V and 1.0 V, at every point of a sweep and at the start-up's final value). `tests/benches/run.sh` runs the decks on the cases in `tests/cases/` (a dead circuit, one without a start-up net, a live one, a late return into the band and a collapse) and `tests/benches/restart.sh` restarts the block after a 5 us dip of the supply. `tests/benches/run.sh BENCH NETLIST [CORNER] [NAME=VALUE ...]` runs one deck by hand with the corner's models and parameters in the order signoff uses. It leaves out the `[spice]` options of `signoff/bgr.toml`, so a deck that needs them carries its own.
+Each prints only at the live operating point: vref between 0.6 V and 1.0 V and the start-up released (its net ctrl2 below 0.3 V), at every point of a sweep and at the start-up's final value. `tests/benches/run.sh` runs the decks on the cases in `tests/cases/` (a dead circuit, one without a start-up net, a live one, a live one whose start-up never releases, a late return into the band and a collapse) and `tests/benches/restart.sh` restarts the block after a 5 us dip of the supply. `tests/benches/run.sh BENCH NETLIST [CORNER] [NAME=VALUE ...]` runs one deck by hand with the corner's models and parameters in the order signoff uses. It leaves out the `[spice]` options of `signoff/bgr.toml`, so a deck that needs them carries its own.
