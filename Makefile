@@ -22,14 +22,16 @@ all: layout
 
 # DEVICE CHARACTERISATION
 characterise: $(TECH)
-$(TECH): hydsize/characterise.tcl $(MODELS)/cornerHBT.lib $(MODELS)/sg13g2_hbt_mod.lib \
-         $(MODELS)/cornerRES.lib $(MODELS)/resistors_mod.lib
+$(TECH): hydsize/characterise.tcl hydsize/block.tcl $(MODELS)/cornerHBT.lib $(MODELS)/sg13g2_hbt_mod.lib \
+         $(MODELS)/cornerRES.lib $(MODELS)/resistors_mod.lib \
+         $(MODELS)/cornerMOSlv.lib $(MODELS)/sg13g2_moslv_mod.lib \
+         $(MODELS)/cornerCAP.lib $(MODELS)/capacitors_mod.lib
 	bin/hydsize characterise --kit $(KIT) --out $@
 
 # SIZING
 size: $(SIZING)
-$(SIZING): targets/bgr.targets $(TECH) $(HYDSIZE)
-	bin/hydsize size targets/bgr.targets --kit $(KIT) --out $@
+$(SIZING): targets/bgr.targets signoff/bgr.limits.toml $(TECH) $(HYDSIZE)
+	bin/hydsize size targets/bgr.targets --kit $(KIT) --limits signoff/bgr.limits.toml --out $@
 
 # SCHEMATICS AND NETLISTS
 schematics: $(CELLS:%=design/bgr/%.sch) design/bgr/bgr.sch

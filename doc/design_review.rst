@@ -8,7 +8,8 @@ of the block's own plan (doc/block.md), by one reviewer who saw only the
 requirements and that plan. Each row gives the failing case, severity, fix
 and the test or run that covers it. "Not covered yet" means that the part
 that guards it is not built. "Schematic run 3" is the signoff run of
-2026-12-23 named in doc/datasheet.md.
+2026-12-23 named in doc/datasheet.md, and "schematic run 4" the one named
+in doc/hydsize.md.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +29,13 @@ that guards it is not built. "Schematic run 3" is the signoff run of
      - N = 24, 2 uA a branch, t a hydsize variable with an nmos pair at t = 1,
        long-channel mirror, full noise budget, RC filter as fallback
      - noise_10k/schematic, met at every corner in schematic run 3 (worst
-       0.969 uV/rtHz at slow, 100 C). hydsize's noise estimate is not built
-       (pending row project:hydsize:noise). The RC filter is not needed.
+       0.969 uV/rtHz at slow, 100 C). hydsize's noise estimate sums the
+       resistor, diode, mirror and amplifier terms with their gains and
+       prints them largest first (hydsize predict --noise); tests
+       noise-resistor and noise-mirror check one term of each kind by hand,
+       noise-mirror-circuit checks a mirror into an rppd against .noise, and
+       doc/hydsize.md compares it with every corner of schematic run 4. The
+       RC filter is not needed.
    * - 2
      - The solver used VBE at the branch current, but Q1 carries only dVBE/R1
      - vref 782 mV at tt, 773 mV at fast_rhigh 100 C, against 800 mV predicted
@@ -48,7 +54,9 @@ that guards it is not built. "Schematic run 3" is the signoff run of
      - medium
      - C_EA from the mirror gates to vdd, a cap_cmim
      - psrr_1k/schematic, met at every corner in schematic run 3 (worst
-       -50.6 dB at fast_lv, -40 C)
+       -50.6 dB at fast_lv, -40 C). hydsize's small-signal model ties the
+       mirror gate to vdd through C_EA and the gates (test psrr-finite), and
+       doc/hydsize.md compares its supply rejection with schematic run 4.
    * - 4
      - The output branch sits outside the loop and sets supply rejection
      - fast_lv, 100 C, 1.08 V: 0.28 V for two devices, PSRR -43 to -45 dB,
@@ -60,16 +68,27 @@ that guards it is not built. "Schematic run 3" is the signoff run of
        in schematic run 3 (-50.6 dB, 1.90 mV/V). The regulated output branch
        keeps 1.2 Gohm or more at fast_lv and slow (output resistance probe in
        doc/datasheet.md). The output cascode is inside its knee at 100 C and
-       1.08 V (pending row project:review:output_knee). The corner-crossing
-       study is not run.
+       1.08 V (pending row project:review:output_knee). hydsize predict
+       prints the saturation margin of every mirror, cascode and amplifier
+       device at every corner and temperature and flags the least (test
+       margins-flag, tests least-margin-first and least-margin-second); its
+       line regulation and supply rejection use the output branch's own
+       conductance (test line-output). The corner-crossing study ran on the
+       schematic (doc/datasheet.md).
    * - 5
      - No drift budget, and the hbt and res corners tilt vref by about 26 ppm/C
      - fast_rhigh: 30 to 32 ppm/C for any k
      - high
      - Per-corner drift budget, k for the least worst-corner drift, cascode
        bias from a replica
-     - Partly: hydsize size prints the predicted box drift at every hbt and res
-       corner, and test tilt-corner checks the predicted change from -40 to
+     - Partly: hydsize size finds the k of the least worst-corner core drift
+       (tests refine-least, worst-drift-orders) and prints it beside Eq. 3.18's,
+       but keeps Eq. 3.18's k. The least worst-corner sizing (R1 18, R2 82
+       units) raised the simulated worst drift from 31.1 to 38.0 ppm/C at
+       fast_rhigh and stopped three start-up transients (run "k trial
+       2026-12-23"), which stands in the pending row
+       project:review:least_worst_k. hydsize size prints the predicted box
+       drift at every hbt and res corner, and test tilt-corner checks the predicted change from -40 to
        100 C at hbt wcs, res bcs against ngspice within 20%. Tests drift-* check
        the box method on a parabola and a line, fit-curved checks the fit of
        VBG0 and eta on a VBE of known curvature, slope-curved and slope-kit
@@ -84,8 +103,9 @@ that guards it is not built. "Schematic run 3" is the signoff run of
      - high
      - Clamped mirror-gate pull-down, slew boost, small C_EA, predicted phases
      - startup/schematic, met at every corner, temperature and ramp in
-       schematic run 3 (worst 27.0 us). hydsize does not predict the phases
-       yet (pending row project:hydsize:compare).
+       schematic run 3 (worst 27.0 us). hydsize predicts release, slew and
+       settling at every corner (tests slew-hand and loop-hand), and
+       doc/hydsize.md compares the sum with schematic run 4.
    * - 7
      - Start-up releases on vref while the diodes are still off
      - slow, -40 C, 100 us ramp: half the dice settle near the threshold

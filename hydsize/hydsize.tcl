@@ -5,7 +5,7 @@ namespace eval hydsize {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {numbers targets tech characterise model solve pattern block write netlist} {
+foreach part {numbers targets spec compare tech characterise model mos solve pattern block write netlist predict} {
     source [file join $hydsize::here $part.tcl]
 }
 
@@ -64,9 +64,11 @@ proc hydsize::save_lines {path lines} {
 
 proc hydsize::usage {} {
     return "usage: hydsize characterise ?--kit KIT? ?--out FILE?
-       hydsize size TARGETS ?--kit KIT? ?--tech FILE? ?--out FILE?
+       hydsize size TARGETS ?--kit KIT? ?--tech FILE? ?--limits FILE? ?--out FILE?
        hydsize write ?--sizing FILE? ?--out DIR? ?--benches DIR?
-       hydsize netlist CELL NETLIST ?--sizing FILE?"
+       hydsize netlist CELL NETLIST ?--sizing FILE?
+       hydsize predict ?--sizing FILE? ?--limits FILE? ?--noise CORNER,TEMP? ?--margins least|all?
+       hydsize compare ?--config FILE? ?--limits FILE? ?--netlist schematic|extracted? ?--values FILE\[,FILE...\]?"
 }
 
 # Options of the form --name value, with defaults.
@@ -108,7 +110,8 @@ proc hydsize::dispatch {root argv} {
             characterise::run $kit $out [dict get $opts work]
         }
         size {
-            lassign [options $argv [list kit ihp-sg13g2 tech {} out [file join $root design bgr sizing.tcl]]] opts rest
+            lassign [options $argv [list kit ihp-sg13g2 tech {} limits [file join $root signoff bgr.limits.toml] \
+                out [file join $root design bgr sizing.tcl]]] opts rest
             if {[llength $rest] != 1} {error "size takes one target table\n[usage]"}
             set kit [dict get $opts kit]
             set techFile [dict get $opts tech]
@@ -118,7 +121,8 @@ proc hydsize::dispatch {root argv} {
             }
             set targets [targets::read [lindex $rest 0]]
             set tech [tech::load $techFile $kit]
-            set sizes [solve::size $targets $tech]
+            set pairs [solve::drift_pairs [spec::read [dict get $opts limits]]]
+            set sizes [solve::size $targets $tech $pairs]
             solve::report $sizes $tech
             solve::save $sizes [dict get $opts out] [lindex $rest 0] $techFile
         }
@@ -136,6 +140,51 @@ proc hydsize::dispatch {root argv} {
             dict for {model count} [netlist::check $cell $path $sizing] {
                 puts "hydsize: $path holds $count $model, as $sizing asks"
             }
+        }
+        predict {
+            lassign [options $argv [list sizing [file join $root design bgr sizing.tcl] \
+                limits [file join $root signoff bgr.limits.toml] noise {} margins least]] opts rest
+            if {[llength $rest]} {error "predict takes no file: $rest"}
+            if {[dict get $opts margins] ni {least all}} {error "--margins is least or all"}
+            set spec [spec::read [dict get $opts limits]]
+            set kit [dict get $spec top kit]
+            kit_models $kit
+            set tech [tech::load [file join $root hydsize tech [tech_name $kit].tcl] $kit]
+            set sizes [write::load_sizing [dict get $opts sizing]]
+            if {[dict get $opts noise] ne {}} {
+                lassign [split [dict get $opts noise] ,] corner celsius
+                predict::print_noise $tech $sizes $spec $corner $celsius
+            } else {
+                predict::print_figures [predict::figures $tech $sizes $spec] $spec
+                predict::print_margins $tech $sizes $spec [dict get $opts margins]
+            }
+        }
+        compare {
+            set defaults [list config [file join $root signoff bgr.toml] limits [file join $root signoff bgr.limits.toml] \
+                netlist schematic values {}]
+            lassign [options $argv $defaults] opts rest
+            if {[llength $rest]} {error "compare takes no file: $rest"}
+            set netlist [dict get $opts netlist]
+            if {$netlist ni {schematic extracted}} {error "--netlist is schematic or extracted, not '$netlist'"}
+
+            # Predictions first, so that a broken one stops before the benches run
+            set spec [spec::read [dict get $opts limits]]
+            set kit ihp-sg13g2
+            if {[dict exists $spec top kit]} {set kit [dict get $spec top kit]}
+            kit_models $kit
+            set tech [tech::load [file join $root hydsize tech [tech_name $kit].tcl] $kit]
+            set sizes [write::load_sizing [file join $root design bgr sizing.tcl]]
+            set predictions [predict::figures $tech $sizes $spec]
+
+            if {[dict get $opts values] ne {}} {
+                set files [lmap path [split [dict get $opts values] ,] {file normalize $path}]
+            } else {
+                set files [compare::simulate $root [file normalize [dict get $opts config]] $compare::benches $netlist]
+            }
+            set simulated {}
+            foreach path $files {lappend simulated {*}[compare::values $path $spec]}
+            set missing [compare::report [compare::table $predictions $simulated $netlist]]
+            if {$missing} {error "$missing predicted figures have no simulated value"}
         }
         default {
             error [usage]

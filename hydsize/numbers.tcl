@@ -76,7 +76,7 @@ proc hydsize::numbers::locate {axis x} {
     }
     set x0 [lindex $axis $i]
     set x1 [lindex $axis [expr {$i + 1}]]
-    list $i [expr {($x - $x0) / ($x1 - $x0)}]
+    list $i [expr {double($x - $x0) / ($x1 - $x0)}]
 }
 
 proc hydsize::numbers::interpolate {axis values x} {

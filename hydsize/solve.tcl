@@ -50,6 +50,45 @@ proc hydsize::solve::core {targets tech n} {
         r1 $r1 r2 [expr {$k * $r1}] rout $rout passes $pass
 }
 
+# k for the least worst-corner box drift. The core is held at the unit
+# length and R1 count of the rounding and R2 takes any count; a scan of
+# +-10% around Eq. 3.18 is refined twice around its best.
+proc hydsize::solve::refine {sizes tech pairs tmin tmax} {
+    set k0 [dict get $sizes k]
+    set best $k0
+    foreach {span step} {0.10 0.01 0.01 0.001 0.001 0.0001} {
+        set centre $best
+        set candidates {}
+        for {set x [expr {-$span}]} {$x <= $span + 1e-12} {set x [expr {$x + $step}]} {
+            lappend candidates [expr {$centre * (1.0 + $x)}]
+        }
+        set best [hydsize::numbers::least $candidates [list hydsize::solve::worst_drift $sizes $tech $pairs $tmin $tmax]]
+    }
+    return $best
+}
+
+# The greatest box drift over the hbt and res corners for a ratio k.
+proc hydsize::solve::worst_drift {sizes tech pairs tmin tmax k} {
+    if {![llength $pairs]} {error "no hbt and res corner to take the drift at"}
+    set trial [dict replace $sizes r2a_units 0 r2b_units [expr {$k * [dict get $sizes r1_units]}]]
+    set drifts {}
+    foreach pair $pairs {
+        lassign $pair hbt res
+        lappend drifts [hydsize::model::drift $tech $trial $hbt $res $tmin $tmax]
+    }
+    hydsize::numbers::greatest $drifts
+}
+
+# The distinct hbt and res pairs of the specification's corners.
+proc hydsize::solve::drift_pairs {spec} {
+    set pairs {}
+    foreach corner [dict get $spec corners] {
+        set pair [list [dict get $corner hbt] [dict get $corner res]]
+        if {$pair ni $pairs} {lappend pairs $pair}
+    }
+    return $pairs
+}
+
 # The PTAT term of Eq. 3.18 is VT0 ln N for an ideal diode pair. The
 # characterised correction rises with temperature, so the term is taken as
 # T0 times the slope of the dVBE model at T0, which equals VT0 ln N when the
@@ -187,7 +226,7 @@ proc hydsize::solve::groups {sizes} {
         r2ya [dict get $sizes r2a_units] r2yb [dict get $sizes r2b_units]
 }
 
-proc hydsize::solve::size {targets tech} {
+proc hydsize::solve::size {targets tech {pairs {}}} {
     variable sizes_n
     variable q_side
     set temps [dict get $tech temps]
@@ -205,6 +244,18 @@ proc hydsize::solve::size {targets tech} {
         set sizes [dict merge $core [units $targets $tech $core $tap]]
         dict set sizes tap $tap
         dict set sizes alpha [dict get $targets alpha]
+        # The least worst-corner k is reported beside Eq. 3.18's and not
+        # taken, because the core-only drift model misses the MOS part of the
+        # drift (doc/hydsize.md, Sizing).
+        if {[llength $pairs]} {
+            set tmin [dict get $targets tmin]
+            set tmax [dict get $targets tmax]
+            set least [refine $sizes $tech $pairs $tmin $tmax]
+            set rounded [expr {double([dict get $sizes r2a_units] + [dict get $sizes r2b_units]) / [dict get $sizes r1_units]}]
+            dict set sizes k_least $least
+            dict set sizes drift_least [worst_drift $sizes $tech $pairs $tmin $tmax $least]
+            dict set sizes drift_rounded [worst_drift $sizes $tech $pairs $tmin $tmax $rounded]
+        }
         dict set solutions $n $sizes
     }
     set n [hydsize::numbers::least $sizes_n [list hydsize::solve::input_gain $solutions]]
@@ -247,6 +298,12 @@ proc hydsize::solve::report {sizes tech} {
     puts [format "N = %d, tap t = %g, k = R2/R1 = %.4f (Eq. 3.18, VBG0 %.4f V, eta %.3f, delta %.3f), %d passes" \
         [dict get $sizes n] [dict get $sizes tap] [dict get $sizes k] [dict get $sizes vbg0] [dict get $sizes eta] \
         [dict get $sizes delta] [dict get $sizes passes]]
+    if {[dict exists $sizes k_least]} {
+        puts [format "least worst-corner k = %.4f (worst core drift %.2f ppm/C), not taken; the rounded k of %.4f gives %.2f ppm/C" \
+            [dict get $sizes k_least] [dict get $sizes drift_least] \
+            [expr {double([dict get $sizes r2a_units] + [dict get $sizes r2b_units]) / [dict get $sizes r1_units]}] \
+            [dict get $sizes drift_rounded]]
+    }
     set unit [dict get $sizes unit_ohm]
     puts [format "unit rppd %.2f x %.2f um, %.1f ohm at 27 C" [dict get $sizes unit_w] [dict get $sizes unit_l] $unit]
     foreach {name key} {R1 r1_units R2a r2a_units R2b r2b_units Rout rout_units} {

@@ -29,8 +29,82 @@ proc hydsize::tech::load {path kit} {
             if {[llength [dict get $tech $key]] != [llength $temps]} {error "$path: tech($key) has the wrong length"}
             foreach value [dict get $tech $key] {check_number $path $key $value}
         }
+        foreach key [list rppd,kf,$corner cmim,area,$corner cmim,perimeter,$corner] {
+            if {[dict exists $tech $key]} {check_size $path $key [dict get $tech $key]}
+        }
     }
+    if {[llength [dict keys $tech mos,*]]} {check_mos $path $tech}
     return $tech
+}
+
+# Every MOS table must belong to a listed geometry, corner and temperature,
+# be there for each of them, and match the axes in shape.
+proc hydsize::tech::check_mos {path tech} {
+    foreach key {mos,corners mos,temps mos,vgs mos,vds mos,noise_vds mos,noise_vgs mos,nmos mos,pmos} {
+        if {![dict exists $tech $key]} {error "$path: tech($key) is missing"}
+    }
+    foreach key {mos,temps mos,vgs mos,vds mos,noise_vgs} {
+        check_axis $path $key [dict get $tech $key]
+    }
+    if {[lindex [dict get $tech mos,vgs] 0] < 0} {error "$path: tech(mos,vgs) starts below 0 V"}
+    if {[lindex [dict get $tech mos,vds] 0] <= 0} {error "$path: tech(mos,vds) starts at or below 0 V"}
+    check_size $path mos,noise_vds [dict get $tech mos,noise_vds]
+    set corners [dict get $tech mos,corners]
+    if {![llength $corners]} {error "$path: tech(mos,corners) is empty"}
+    set rows [llength [dict get $tech mos,vds]]
+    set columns [llength [dict get $tech mos,vgs]]
+    set noiseColumns [llength [dict get $tech mos,noise_vgs]]
+
+    set expected [dict create]
+    foreach key {mos,corners mos,temps mos,vgs mos,vds mos,noise_vds mos,noise_vgs mos,nmos mos,pmos} {
+        dict set expected $key 1
+    }
+    foreach type {nmos pmos} {
+        set geometries [dict get $tech mos,$type]
+        foreach geometry $geometries {
+            if {[llength $geometry] != 2} {error "$path: tech(mos,$type) lists '$geometry', not {W L}"}
+            foreach value $geometry {check_size $path mos,$type $value}
+            set plain [lmap value $geometry {format %g $value}]
+            if {$plain ne $geometry} {error "$path: tech(mos,$type) lists '$geometry', not '$plain' as the table keys need"}
+            if {[lsearch -exact $geometries $geometry] != [lsearch -exact -all $geometries $geometry]} {
+                error "$path: tech(mos,$type) lists $geometry twice"
+            }
+            foreach corner $corners {
+                foreach celsius [dict get $tech mos,temps] {
+                    set suffix [join [list $type {*}$geometry $corner $celsius] ,]
+                    set key mos,id,$suffix
+                    if {![dict exists $tech $key]} {error "$path: tech($key) is missing"}
+                    set table [dict get $tech $key]
+                    if {[llength $table] != $rows} {error "$path: tech($key) has [llength $table] rows, not $rows"}
+                    foreach row $table {
+                        if {[llength $row] != $columns} {error "$path: tech($key) has a row of [llength $row], not $columns"}
+                        foreach value $row {check_size $path $key $value}
+                    }
+                    dict set expected $key 1
+                    foreach key [list mos,sid,$suffix mos,cgg,$suffix] {
+                        if {![dict exists $tech $key]} {error "$path: tech($key) is missing"}
+                        set row [dict get $tech $key]
+                        if {[llength $row] != $noiseColumns} {error "$path: tech($key) has [llength $row] values, not $noiseColumns"}
+                        foreach value $row {check_size $path $key $value}
+                        dict set expected $key 1
+                    }
+                }
+            }
+        }
+    }
+    foreach key [dict keys $tech mos,*] {
+        if {![dict exists $expected $key]} {
+            error "$path: tech($key) is no table of a listed geometry, corner and temperature"
+        }
+    }
+}
+
+# A kit without resistor flicker or cap fringe would give a true zero.
+proc hydsize::tech::check_size {path key value} {
+    check_number $path $key $value
+    if {$value < 0 || ($value == 0 && ![string match rppd,kf,* $key] && ![string match cmim,perimeter,* $key])} {
+        error "$path: tech($key) holds '$value', not a positive number"
+    }
 }
 
 proc hydsize::tech::check_number {path key value} {

@@ -30,7 +30,7 @@ proc files {folder} {
 # later, so make takes the schematics and the sizing as they are.
 proc tree {name} {
     set copy [scratch $name]
-    foreach part {Makefile bin hydsize design targets benches} {
+    foreach part {Makefile bin hydsize design targets benches signoff} {
         file copy [file join $::root $part] $copy
     }
     set ::base [expr {[clock seconds] - 100}]

@@ -36,11 +36,13 @@ bin/hydsize characterise [--kit ihp-sg13g2] [--out hydsize/tech/sg13g2.tcl]
 bin/hydsize size targets/bgr.targets [--kit ihp-sg13g2] [--out design/bgr/sizing.tcl]
 bin/hydsize write [--sizing design/bgr/sizing.tcl] [--out design/bgr] [--benches benches]
 bin/hydsize netlist CELL NETLIST [--sizing design/bgr/sizing.tcl]
+bin/hydsize predict [--limits signoff/bgr.limits.toml] [--noise CORNER,TEMP] [--margins least|all]
+bin/hydsize compare [--values FILE[,FILE...]] [--netlist schematic|extracted]
 ```
 
 hydsize, like the Makefile, looks for the kit under `$PDK_ROOT` and takes /opt/pdk where it is not set. `netlist` checks a netlist that xschem wrote against the sizing, and the Makefile runs it after every netlist.
 
-`characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners. It writes `hydsize/tech/sg13g2.tcl`. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch`, `design/bgr/bgr_r.sch`, their symbols and the whole block `design/bgr/bgr.sch` from it, and with `--benches` it writes the `.nodeset` lines of each bench's parameter block from the predicted operating point. All generated files are committed, and the Makefile runs `write` with `--benches benches`.
+`characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners, every sg13_lv geometry of the block at the five MOS corners and three temperatures, and cap_cmim at the three cap corners. It writes `hydsize/tech/sg13g2.tcl`. `predict` prints every figure of the specification at every corner and temperature with the saturation margins, and `compare` prints them beside the figures of `signoff sim`. doc/hydsize.md describes both and holds the comparison of one run. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch`, `design/bgr/bgr_r.sch`, their symbols and the whole block `design/bgr/bgr.sch` from it, and with `--benches` it writes the `.nodeset` lines of each bench's parameter block from the predicted operating point. All generated files are committed, and the Makefile runs `write` with `--benches benches`.
 
 The target table has one row a quantity, `name value unit`, with plain decimal numbers.
 
@@ -66,6 +68,7 @@ The solver works in these steps.
 - N is the one with the lower gain from the amplifier input to vref.
 - Resistors are rounded to whole rppd units. R1 and each part of R2 take even counts, so the array stays point-symmetric.
 - vref and the box drift are predicted again from the rounded values.
+- The k of the least worst box drift over the hbt and res corners of the specification's corners is found and printed beside Eq. 3.18's, and not taken (doc/hydsize.md says why).
 - The mirror takes whole units of 0.4 uA from the branch current and alpha, the bias resistor follows Eq. 3.52 for 0.142 uA, and the release sensor's emitter resistor puts 0.12 uA in the sensor. Every other device of the block takes its geometry from the table in `hydsize/block.tcl`.
 
 ## Layout

@@ -26,7 +26,7 @@ xb takes a quarter of a unit out of the output branch. An extra quarter-unit dev
 
 The amplifier is a symmetric OTA. The nmos pair (xa1 at vx, xa2 at vy, 20/4 um) runs in weak inversion from a tail of four bias units (xat). The pmos loads (xa3, xa4) are mirrored one to one (xa5, xa6) into cascoded output branches. The nmos output mirror (xa7, xa8, with cascodes xa7c and xa8c of 16/4 um) is a wide-swing cascode mirror, so xa7 and xa8 see the same drain voltage and the amplifier's systematic offset stays below 0.2 mV. Its output is the mirror gate net pg. The cascode gates pco and ncas come from narrow diode-connected replicas fed from the bias generator.
 
-C_EA (xcea) is a 40 x 40 um cap_cmim from pg to vdd, about 2.4 pF. The mirror gates add about 3 pF more, also to vdd.
+C_EA (xcea) is a 40 x 40 um cap_cmim from pg to vdd, about 2.4 pF. The mirror gates add about 13.5 pF more, also to vdd (hydsize's characterised gate capacitance at tt, 27 C), so they, not C_EA, set the gate node.
 
 ## Bias
 
