@@ -67,7 +67,7 @@ proc hydsize::usage {} {
        hydsize size TARGETS ?--kit KIT? ?--tech FILE? ?--limits FILE? ?--out FILE?
        hydsize write ?--sizing FILE? ?--out DIR? ?--benches DIR?
        hydsize netlist CELL NETLIST ?--sizing FILE?
-       hydsize predict ?--sizing FILE? ?--limits FILE? ?--noise CORNER,TEMP? ?--margins least|all?
+       hydsize predict ?--sizing FILE? ?--limits FILE? ?--noise ?CORNER,TEMP?? ?--margins least|all?
        hydsize compare ?--config FILE? ?--limits FILE? ?--netlist schematic|extracted? ?--values FILE\[,FILE...\]?"
 }
 
@@ -142,6 +142,13 @@ proc hydsize::dispatch {root argv} {
             }
         }
         predict {
+            # --noise alone asks for the typical corner at 27 C
+            set words {}
+            foreach word $argv next [lrange $argv 1 end] {
+                lappend words $word
+                if {$word eq "--noise" && ($next eq {} || [string match --* $next])} {lappend words tt,27}
+            }
+            set argv $words
             lassign [options $argv [list sizing [file join $root design bgr sizing.tcl] \
                 limits [file join $root signoff bgr.limits.toml] noise {} margins least]] opts rest
             if {[llength $rest]} {error "predict takes no file: $rest"}

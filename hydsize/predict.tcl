@@ -528,10 +528,18 @@ proc hydsize::predict::noise_terms {tech sizes op p frequency} {
 
     set terms {}
     # resistors: a voltage density v in series with R1 reaches vx as v/(R1 + rd)
+    # each half of R2 holds its share of VBE; both halves reach their node
+    # as a current v/R2
     set r2units [expr {[dict get $sizes r2a_units] + [dict get $sizes r2b_units]}]
-    set r2noise [resistor_noise $kt $r2 $kf $vbe1 $r2units $area]
-    foreach node {vx vy} name {{R2 at vx} {R2 at vy}} {
-        lappend terms [list $name $node [expr {$r2noise / ($r2 * $r2)}]]
+    foreach half {r2a r2b} {
+        set units [dict get $sizes ${half}_units]
+        if {$units == 0} continue
+        set share [expr {double($units) / $r2units}]
+        set noise [resistor_noise $kt [expr {$share * $r2}] $kf [expr {$share * $vbe1}] $units $area]
+        set label [expr {[dict get $sizes r2a_units] == 0 ? "R2" : [string toupper $half 0 0]}]
+        foreach node {vx vy} {
+            lappend terms [list "$label at $node" $node [expr {$noise / ($r2 * $r2)}]]
+        }
     }
     set r1noise [resistor_noise $kt $r1 $kf $dvbe [dict get $sizes r1_units] $area]
     lappend terms [list R1 vx [expr {$r1noise / pow($r1 + $rd, 2)}]]

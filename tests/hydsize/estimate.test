@@ -94,6 +94,20 @@ test noise-mirror {xm2 at vy: its drain current noise and the same gain} -body {
     list [format %.4g [dict get $term gain]] [format %.4f [expr {1e6 * sqrt([dict get $term output])}]]
 } -result {1.6e+05 0.0160}
 
+# With taps at t = 0.5 the two halves of R2 (250 k each) hold half of VBE
+# each; their thermal densities into vx add up to 4kT/R2 = 3.3152e-26 A2/Hz,
+# and the tap divider adds its own term at the amplifier.
+test noise-halves {R2 split at a tap gives two halves and the tap term} -body {
+    set devices [dict create]
+    foreach name {xm1 xm2 xm3 xm3b xl xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8} {dict set devices $name {sid 0.0}}
+    set op [dict create corner {name tt process tt res typ hbt typ cap typ vdd 1.2} celsius 27 \
+        core {vbe1 0.66 ic1 0.75e-6 vref 0.8} devices $devices]
+    set sizes [dict create unit_w 0.5 unit_l 10 r1_units 20 r2a_units 50 r2b_units 50 rout_units 120 tap 0.5]
+    set terms [hydsize::predict::noise_terms [dict create rppd,kf,typ 0.0] $sizes $op [ideal tap 0.5] 0.0]
+    set sum [expr {[dict get [term $terms {R2a at vx}] density] + [dict get [term $terms {R2b at vx}] density]}]
+    list [format %.4e $sum] [expr {[dict get [term $terms {tap divider}] density] > 0}]
+} -result {3.3152e-26 1}
+
 test noise-order {the terms come largest first} -body {
     set outputs [lmap term [noise_case] {dict get $term output}]
     expr {$outputs eq [lsort -real -decreasing $outputs]}

@@ -36,7 +36,7 @@ bin/hydsize characterise [--kit ihp-sg13g2] [--out hydsize/tech/sg13g2.tcl]
 bin/hydsize size targets/bgr.targets [--kit ihp-sg13g2] [--out design/bgr/sizing.tcl]
 bin/hydsize write [--sizing design/bgr/sizing.tcl] [--out design/bgr] [--benches benches]
 bin/hydsize netlist CELL NETLIST [--sizing design/bgr/sizing.tcl]
-bin/hydsize predict [--limits signoff/bgr.limits.toml] [--noise CORNER,TEMP] [--margins least|all]
+bin/hydsize predict [--limits signoff/bgr.limits.toml] [--noise [CORNER,TEMP]] [--margins least|all]
 bin/hydsize compare [--values FILE[,FILE...]] [--netlist schematic|extracted]
 ```
 

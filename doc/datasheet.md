@@ -75,7 +75,7 @@ A settling time of 0 means that vref was already inside its 1% band when the ram
 | sf | 8.0 | 802.9 / 803.1 / 802.3 | 8.4 |
 | fs | 4.3 | 803.1 / 803.5 / 803.0 | 8.4 |
 
-The prediction is the box drift that `hydsize size` prints for the core with an ideal amplifier and mirror, at the hbt and res corners of each row. The comparison of every predicted figure with the benches belongs to `hydsize compare`, which is not built yet.
+The prediction is the box drift that `hydsize size` prints for the core with an ideal amplifier and mirror, at the hbt and res corners of each row. doc/hydsize.md holds the comparison of every predicted figure with the benches, made by `hydsize compare`.
 
 ## Output branch
 

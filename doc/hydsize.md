@@ -9,7 +9,7 @@ bin/hydsize characterise                 # kit devices into hydsize/tech/sg13g2.
 bin/hydsize size targets/bgr.targets     # design/bgr/sizing.tcl
 bin/hydsize write --benches benches      # schematics, symbols, bench .nodeset lines
 bin/hydsize predict                      # predicted figures and saturation margins
-bin/hydsize predict --noise tt,27        # the noise terms at one corner, largest first
+bin/hydsize predict --noise fast,100     # noise terms at one corner, largest first (tt, 27 C if none)
 bin/hydsize predict --margins all        # every margin at every corner and temperature
 bin/hydsize compare                      # runs signoff sim, prints predicted beside simulated
 bin/hydsize compare --values build/signoff/bgr/spec/values.csv
@@ -61,7 +61,7 @@ For each corner of the specification and each temperature of its rows, `predict`
 
 ## Predicted beside simulated
 
-The table is the output of `bin/hydsize compare --values build/signoff/bgr/spec/values.csv` after "schematic run 4", the `signoff run signoff/bgr.toml` of 2026-12-23 04:45 to 04:59 UTC on the committed sizing (the figures of that run equal those of schematic run 3 in doc/datasheet.md to the last digit). error is simulated minus predicted, in the row's unit, and percent is the error over the simulated value. goal says "over" where the prediction misses the project's goal for hydsize: 1% for vref, 5 ppm/C for drift, 5% for the supply current and 20% for noise. psrr_1k, line_regulation and startup have no goal.
+The table is the output of `bin/hydsize compare --values build/signoff/bgr/spec/values.csv` after "schematic run 4", the `signoff run signoff/bgr.toml` of 2026-12-23 04:45 to 04:59 UTC on the committed sizing (the figures of that run equal those of schematic run 3 in doc/datasheet.md to the last digit). `bin/hydsize compare` run whole, with its own `signoff sim` of the six benches (7.4 minutes on six cores, 2026-12-23), printed the same table line for line. error is simulated minus predicted, in the row's unit, and percent is the error over the simulated value. goal says "over" where the prediction misses the project's goal for hydsize: 1% for vref, 5 ppm/C for drift, 5% for the supply current and 20% for noise. psrr_1k, line_regulation and startup have no goal.
 
 ```
 row              corner      at                  predicted  simulated  error       percent    goal
