@@ -75,43 +75,72 @@ proc hydsize::predict::gate {tech sizes corner celsius name current vds} {
 # is left out.
 proc hydsize::predict::bias_current {tech sizes corner celsius} {
     set rb [expr {[dict get $sizes rb_units] * [hydsize::model::unit $tech [dict get $corner res] $celsius [dict get $sizes unit_l]]}]
-    set vdd [dict get $corner vdd]
     set low 1e-9
     set high 2e-6
     for {set step 0} {$step < 32} {incr step} {
         set current [expr {sqrt($low * $high)}]
-        # below the leakage of the devices the tables have no gate voltage
-        if {[catch {
-            set diode [gate $tech $sizes $corner $celsius xbn1 $current 0.4]
-            set vpbias [expr {$vdd - [gate $tech $sizes $corner $celsius xbp2 $current 0.4]}]
-            set wide [gate $tech $sizes $corner $celsius xbn2 $current [expr {$vpbias - $current * $rb}]]
-        }]} {
+        if {[below_leakage {bias_balance $tech $sizes $corner $celsius $rb $current} balance]} {
             set low $current
             continue
         }
-        if {$diode > $wide + $current * $rb} {set low $current} else {set high $current}
+        if {$balance > 0} {set low $current} else {set high $current}
     }
-    expr {sqrt($low * $high)}
+    set current [expr {sqrt($low * $high)}]
+    solved "the constant-gm pair" $current [bias_balance $tech $sizes $corner $celsius $rb $current] 1e-3 1e-9 2e-6
+}
+
+# VGS of the diode less VGS of the wide device and the resistor's drop.
+proc hydsize::predict::bias_balance {tech sizes corner celsius rb current} {
+    set vdd [dict get $corner vdd]
+    set diode [gate $tech $sizes $corner $celsius xbn1 $current 0.4]
+    set vpbias [expr {$vdd - [gate $tech $sizes $corner $celsius xbp2 $current 0.4]}]
+    set wide [gate $tech $sizes $corner $celsius xbn2 $current [expr {$vpbias - $current * $rb}]]
+    expr {$diode - $wide - $current * $rb}
+}
+
+# Runs a lookup; true where the current lies below what the tables hold at
+# any gate voltage (the leakage floor), which a bisection treats as too
+# small. Every other error goes on.
+proc hydsize::predict::below_leakage {script resultVariable} {
+    upvar 1 $resultVariable result
+    if {![catch {uplevel 1 $script} result]} {return 0}
+    if {[regexp {carries \S+ A to \S+ A at \|VDS\| \S+ V; (\S+) A lies outside} $result -> asked]} {return 1}
+    return -code error -errorinfo $::errorInfo $result
+}
+
+# A bisection's result must balance within the tolerance and lie inside
+# its bracket; otherwise the branch has no operating point there.
+proc hydsize::predict::solved {what current residual tolerance low high} {
+    if {abs($residual) > $tolerance || $current < 1.01 * $low || $current > 0.99 * $high} {
+        error [format "%s has no operating point between %.3g and %.3g A (left %.3g V at %.3g A)" \
+            $what $low $high $residual $current]
+    }
+    return $current
 }
 
 # Self-bias branch: four long pmos in series, gates at vss, into the nmos
 # diode xsn. The current is found by bisection on the voltage it leaves at
 # the bottom of the chain.
 proc hydsize::predict::self_current {tech sizes corner celsius} {
-    set vdd [dict get $corner vdd]
-    set chain {xrs1 xrs2 xrs3 xrs4}
     set low 1e-11
     set high 1e-6
     for {set step 0} {$step < 32} {incr step} {
         set current [expr {sqrt($low * $high)}]
-        set node [chain_bottom $tech $sizes $corner $celsius $chain $current $vdd]
-        if {[catch {gate $tech $sizes $corner $celsius xsn $current 0.3} diode]} {
+        if {[below_leakage {self_balance $tech $sizes $corner $celsius $current} balance]} {
             set low $current
             continue
         }
-        if {$node > $diode} {set low $current} else {set high $current}
+        if {$balance > 0} {set low $current} else {set high $current}
     }
-    expr {sqrt($low * $high)}
+    set current [expr {sqrt($low * $high)}]
+    solved "the self-bias branch" $current [self_balance $tech $sizes $corner $celsius $current] 5e-3 1e-11 1e-6
+}
+
+# The node under the chain less VGS of the diode; a chain that cannot carry
+# the current leaves -1 V.
+proc hydsize::predict::self_balance {tech sizes corner celsius current} {
+    set node [chain_bottom $tech $sizes $corner $celsius {xrs1 xrs2 xrs3 xrs4} $current [dict get $corner vdd]]
+    expr {$node - [gate $tech $sizes $corner $celsius xsn $current 0.3]}
 }
 
 # The node under a chain of gate-grounded pmos for a current, or -1 where
@@ -144,12 +173,17 @@ proc hydsize::predict::sense_current {tech sizes corner celsius vbe1} {
     set low 1e-11
     set high [lindex [dict get $tech currents] end]
     set floor [lindex [dict get $tech currents] 0]
+    set top $high
     for {set step 0} {$step < 32} {incr step} {
         set current [expr {sqrt($low * $high)}]
         set vbe [hydsize::model::vbe $tech [dict get $corner hbt] $celsius [expr {max($current, $floor)}]]
         if {$vbe + $current * $re < $vbe1} {set low $current} else {set high $current}
     }
-    expr {sqrt($low * $high)}
+    # below the characterised currents VBE is held at the lowest column, so
+    # the sensor must come out inside the table
+    set current [expr {sqrt($low * $high)}]
+    set vbe [hydsize::model::vbe $tech [dict get $corner hbt] $celsius [expr {max($current, $floor)}]]
+    solved "the release sensor" $current [expr {$vbe + $current * $re - $vbe1}] 1e-3 $floor $top
 }
 
 # OPERATING POINT

@@ -246,4 +246,32 @@ test margins-flag {the least margin of all is flagged once} -body {
     llength [regexp -all -inline {<- least of all} $output]
 } -result 1
 
+# BIAS SOLUTIONS
+# A lookup that fails for any reason but the leakage floor must stop the
+# bisection, and a branch whose balance never crosses zero has no point.
+set tt [lindex [dict get $spec corners] 0]
+
+test bias-missing-device {a device the tech file lacks stops the bias solution} -body {
+    set mos [dict replace [dict get $sizes mos] xbn1 {3 3 1}]
+    hydsize::predict::bias_current $tech [dict replace $sizes mos $mos] $tt 27
+} -returnCodes error -result {tech file has no nmos 3 x 3 um; run 'hydsize characterise'}
+
+test bias-no-point {a bias resistor of one unit leaves the pair without a point} -body {
+    hydsize::predict::bias_current $tech [dict replace $sizes rb_units 1] $tt 27
+} -returnCodes error -match glob -result {the constant-gm pair has no operating point between *}
+
+test bias-point {the committed bias resistor gives a point near the budget's 0.142 uA} -body {
+    set current [hydsize::predict::bias_current $tech $sizes $tt 27]
+    expr {$current > 0.12e-6 && $current < 0.17e-6}
+} -result 1
+
+test sense-no-point {an emitter resistor that starves the sensor below the table fails} -body {
+    hydsize::predict::sense_current $tech [dict replace $sizes re_units 100000] $tt 27 0.657
+} -returnCodes error -match glob -result {the release sensor has no operating point between *}
+
+test self-missing-device {a chain device the tech file lacks stops the self-bias solution} -body {
+    set mos [dict replace [dict get $sizes mos] xrs2 {0.5 51 1}]
+    hydsize::predict::self_current $tech [dict replace $sizes mos $mos] $tt 27
+} -returnCodes error -result {tech file has no pmos 0.5 x 51 um; run 'hydsize characterise'}
+
 cleanupTests
