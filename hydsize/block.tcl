@@ -10,17 +10,17 @@ namespace eval hydsize::block {
         xm1     sg13_lv_pmos {ax pg vdd vdd}             mirror
         xm2     sg13_lv_pmos {ay pg vdd vdd}             mirror
         xm3     sg13_lv_pmos {ao pg vdd vdd}             output
-        xm3b    sg13_lv_pmos {ao pg vdd vdd}             quarter
+        xm3b    sg13_lv_pmos {ao pg vdd vdd}             eighth
         xc1     sg13_lv_pmos {vx pc ax ax}               cascode
         xc2     sg13_lv_pmos {vy pc ay ay}               cascode
         xc3     sg13_lv_pmos {vref g ao ao}              cascode_out
         xb      sg13_lv_pmos {nb pc ao ao}               sense
-        xn1c    sg13_lv_nmos {nb ncas sn1 vss}           boost_cascode
-        xn1     sg13_lv_nmos {sn1 nb vss vss}            boost_mirror
-        xn2c    sg13_lv_nmos {g ncas sn2 vss}            boost_cascode
-        xn2     sg13_lv_nmos {sn2 nb vss vss}            boost_mirror
-        xl      sg13_lv_pmos {gl pg vdd vdd}             quarter
-        xlc     sg13_lv_pmos {g pc gl gl}                sense
+        xn1c    sg13_lv_nmos {nb nb sn1 vss}             boost_cascode
+        xn1     sg13_lv_nmos {sn1 sn1 vss vss}           boost_mirror
+        xn2c    sg13_lv_nmos {g nb sn2 vss}              boost_cascode
+        xn2     sg13_lv_nmos {sn2 sn1 vss vss}           boost_mirror
+        xl      sg13_lv_pmos {gl pg vdd vdd}             eighth
+        xlc     sg13_lv_pmos {g pc gl gl}                pull_cascode
         xpc     sg13_lv_pmos {pc pc vdd vdd}             pc_replica
         xpcs    sg13_lv_pmos {pcn pg vdd vdd}            eighth
         xpcn    sg13_lv_nmos {pcn pcn vss vss}           pc_mirror
@@ -32,17 +32,13 @@ namespace eval hydsize::block {
         xa3     sg13_lv_pmos {d1 d1 vdd vdd}             load
         xa4     sg13_lv_pmos {d2 d2 vdd vdd}             load
         xa5     sg13_lv_pmos {s5 d1 vdd vdd}             load
-        xa5c    sg13_lv_pmos {pg pco s5 s5}              amp_pcascode
+        xa5c    sg13_lv_pmos {pg pc s5 s5}               amp_pcascode
         xa6     sg13_lv_pmos {s6 d2 vdd vdd}             load
-        xa6c    sg13_lv_pmos {e2 pco s6 s6}              amp_pcascode
-        xa7c    sg13_lv_nmos {e2 ncas s7 vss}            amp_ncascode
-        xa7     sg13_lv_nmos {s7 e2 vss vss}             amp_nmirror
-        xa8     sg13_lv_nmos {s8 e2 vss vss}             amp_nmirror
-        xa8c    sg13_lv_nmos {pg ncas s8 vss}            amp_ncascode
-        xpco    sg13_lv_pmos {pco pco vdd vdd}           pco_replica
-        xnpco   sg13_lv_nmos {pco nbias vss vss}         bias_quarter
-        xnc     sg13_lv_nmos {ncas ncas vss vss}         ncas_replica
-        xpnc    sg13_lv_pmos {ncas pbias vdd vdd}        pbias_quarter
+        xa6c    sg13_lv_pmos {e2 pc s6 s6}               amp_pcascode
+        xa7c    sg13_lv_nmos {e2 e2 s7 vss}              amp_ncascode
+        xa7     sg13_lv_nmos {s7 s7 vss vss}             amp_nmirror
+        xa8     sg13_lv_nmos {s8 s7 vss vss}             amp_nmirror
+        xa8c    sg13_lv_nmos {pg e2 s8 vss}              amp_ncascode
         xcea    cap_cmim     {pg vdd}                    cea
         xccg    cap_cmim     {g vdd}                     comp
 
@@ -85,25 +81,21 @@ namespace eval hydsize::block {
         mirror        {8    16  0}
         output        {8    16  0}
         eighth        {2    32  1}
-        quarter       {2    16  1}
-        cascode       {20   4   0}
-        cascode_out   {10   2   0}
-        sense         {5    4   1}
-        boost_cascode {4    2   1}
-        boost_mirror  {1    32  1}
+        cascode       {10   2   0}
+        cascode_out   {5    1   0}
+        sense         {2.5  4   1}
+        pull_cascode  {5    4   1}
+        boost_cascode {0.5  2   1}
+        boost_mirror  {0.3  5   1}
         pc_mirror     {2    16  1}
         pc_replica    {0.5  8   1}
         pc_sink       {3    16  1}
         pair          {20   4   1}
         tail          {4    4   4}
         load          {8    8   1}
-        amp_pcascode  {8    2   1}
-        amp_ncascode  {16   4   1}
+        amp_pcascode  {10   2   1}
+        amp_ncascode  {4    4   1}
         amp_nmirror   {2    32  1}
-        pco_replica   {0.5  32  1}
-        bias_quarter  {1    4   1}
-        ncas_replica  {0.5  96  1}
-        pbias_quarter {1    4   1}
         bias_p        {4    4   1}
         bias_n        {4    4   1}
         bias_nk       {4    4   4}
@@ -127,13 +119,13 @@ namespace eval hydsize::block {
     variable bias_ratio 4          ;# K of the constant-gm pair
     variable slope 1.5             ;# subthreshold slope factor of the pair
     variable sense_current 0.12e-6 ;# release sensor at the final point
-    variable cea {40 40}           ;# C_EA, um; 40 x 40 um is about 2.4 pF
-    variable comp {10 10}          ;# output cascode gate to vdd, about 0.15 pF
+    variable cea {44 44}           ;# C_EA, um; 44 x 44 um is about 2.9 pF
+    variable comp {8 8}            ;# output cascode gate to vdd, about 0.1 pF
 
     # NODESET VALUES BELOW VDD
     # hydsize has no MOS model, so these come from the block's operating
     # point at tt and 27 C. The core nodes and vref are predicted.
-    variable below_vdd {pg 0.47 pc 0.45 ax 0.16 ay 0.16 ao 0.16 g 0.52 ok 0}
+    variable below_vdd {pg 0.47 pc 0.52 ax 0.17 ay 0.17 ao 0.18 g 0.53 ok 0}
 }
 
 proc hydsize::block::kt_q {celsius} {

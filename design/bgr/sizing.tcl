@@ -33,22 +33,22 @@ set sizing(mirror_units) 5
 set sizing(output_units) 3
 set sizing(rb_units) 80
 set sizing(re_units) 83
-set sizing(cea) {40 40}
-set sizing(comp) {10 10}
+set sizing(cea) {44 44}
+set sizing(comp) {8 8}
 set sizing(mos) {
     xm1       {8 16 5}
     xm2       {8 16 5}
     xm3       {8 16 3}
-    xm3b      {2 16 1}
-    xc1       {20 4 5}
-    xc2       {20 4 5}
-    xc3       {10 2 3}
-    xb        {5 4 1}
-    xn1c      {4 2 1}
-    xn1       {1 32 1}
-    xn2c      {4 2 1}
-    xn2       {1 32 1}
-    xl        {2 16 1}
+    xm3b      {2 32 1}
+    xc1       {10 2 5}
+    xc2       {10 2 5}
+    xc3       {5 1 3}
+    xb        {2.5 4 1}
+    xn1c      {0.5 2 1}
+    xn1       {0.3 5 1}
+    xn2c      {0.5 2 1}
+    xn2       {0.3 5 1}
+    xl        {2 32 1}
     xlc       {5 4 1}
     xpc       {0.5 8 1}
     xpcs      {2 32 1}
@@ -60,17 +60,13 @@ set sizing(mos) {
     xa3       {8 8 1}
     xa4       {8 8 1}
     xa5       {8 8 1}
-    xa5c      {8 2 1}
+    xa5c      {10 2 1}
     xa6       {8 8 1}
-    xa6c      {8 2 1}
-    xa7c      {16 4 1}
+    xa6c      {10 2 1}
+    xa7c      {4 4 1}
     xa7       {2 32 1}
     xa8       {2 32 1}
-    xa8c      {16 4 1}
-    xpco      {0.5 32 1}
-    xnpco     {1 4 1}
-    xnc       {0.5 96 1}
-    xpnc      {1 4 1}
+    xa8c      {4 4 1}
     xbp1      {4 4 1}
     xbp2      {4 4 1}
     xbn1      {4 4 1}
