@@ -210,7 +210,8 @@ proc hydsize::predict::point {tech sizes corner celsius} {
     foreach name {xm1 xm2 xc1 xc2} {dict set I $name $branch}
     dict set I xm3 $output
     dict set I xc3 $output
-    foreach name {xm3b xl xb xlc xn1 xn1c xn2 xn2c} {
+    dict set I xm3b [expr {[ratio $sizes xm3b xm1] * $branch}]
+    foreach name {xl xb xlc xn1 xn1c xn2 xn2c} {
         dict set I $name [expr {[ratio $sizes xl xm1] * $branch}]
     }
     dict set I xpcs [expr {[ratio $sizes xpcs xm1] * $branch}]
@@ -222,10 +223,6 @@ proc hydsize::predict::point {tech sizes corner celsius} {
     foreach name {xa1 xa2 xa3 xa4 xa5 xa5c xa6 xa6c xa7 xa7c xa8 xa8c} {
         dict set I $name [expr {$tail / 2.0}]
     }
-    dict set I xnpco [expr {[ratio $sizes xnpco xbn1] * $bias}]
-    dict set I xpco [dict get $I xnpco]
-    dict set I xpnc [expr {[ratio $sizes xpnc xbp2] * $bias}]
-    dict set I xnc [dict get $I xpnc]
     foreach name {xbp1 xbp2 xbn1 xbn2} {dict set I $name $bias}
     dict set I xsn $self
     dict set I xsp [expr {[ratio $sizes xsp xsn] * $self}]
@@ -238,7 +235,7 @@ proc hydsize::predict::point {tech sizes corner celsius} {
     dict set I xsm [expr {min([ratio $sizes xsm xsd] * $sense, [ratio $sizes xsr xsn] * $self)}]
 
     set vds [dict create]
-    foreach name {xm1 xpc xc1 xb xc3 xlc xnc xn1 xn1c xn2c xpcn xa1 xa3 xa4 xpco xa5c xa7 xa7c xbp2 xbn1 xsn xself1} {
+    foreach name {xm1 xpc xc1 xb xc3 xlc xn1 xn1c xn2c xpcn xa1 xa3 xa4 xa5c xa6c xa7 xa7c xa8c xbp2 xbn1 xsn xself1} {
         dict set vds $name $guess_vds
     }
     for {set pass 0} {$pass < $passes} {incr pass} {
@@ -250,7 +247,7 @@ proc hydsize::predict::point {tech sizes corner celsius} {
     set vds [dict get $v vds]
     set devices [dict create]
     foreach name {xm1 xm2 xm3 xm3b xc1 xc2 xc3 xb xlc xl xn1 xn1c xn2 xn2c xpc xpcs xpcn xnpc
-                  xa1 xa2 xat xa3 xa4 xa5 xa5c xa6 xa6c xa7 xa7c xa8 xa8c xpco xnc} {
+                  xa1 xa2 xat xa3 xa4 xa5 xa5c xa6 xa6c xa7 xa7c xa8 xa8c} {
         dict set devices $name [device $tech $sizes $corner $celsius $name [dict get $I $name] [dict get $vds $name]]
     }
     set supply [supply_current $I]
@@ -286,10 +283,6 @@ proc hydsize::predict::copies {tech sizes corner celsius I nodes} {
     foreach name {xa1 xa2 xa3 xa4 xa5 xa5c xa6 xa6c xa7 xa7c xa8 xa8c} {
         dict set I $name [expr {$tail / 2.0}]
     }
-    dict set I xnpco [copy $tech $sizes $corner $celsius xnpco [dict get $n nbias] [dict get $n pco]]
-    dict set I xpco [dict get $I xnpco]
-    dict set I xpnc [copy $tech $sizes $corner $celsius xpnc [expr {$vdd - [dict get $n pbias]}] [expr {$vdd - [dict get $n ncas]}]]
-    dict set I xnc [dict get $I xpnc]
     dict set I xsp [copy $tech $sizes $corner $celsius xsp [dict get $n sn] [dict get $n sp]]
     dict set I xself1 [dict get $I xsp]
     set vself [expr {$vdd - [dict get $n sp]}]
@@ -302,7 +295,7 @@ proc hydsize::predict::copies {tech sizes corner celsius I nodes} {
 # Node voltages and drain voltages for one pass.
 proc hydsize::predict::nodes {tech sizes corner celsius I vds vbe1 vref} {
     set vdd [dict get $corner vdd]
-    foreach name {xm1 xpc xc1 xb xc3 xlc xnc xn1 xn1c xn2c xpcn xa1 xa3 xa4 xpco xa5c xa7 xa7c xbp2 xbn1 xsn xself1} {
+    foreach name {xm1 xpc xc1 xb xc3 xlc xn1 xn1c xn2c xpcn xa1 xa3 xa4 xa5c xa6c xa7 xa7c xa8c xbp2 xbn1 xsn xself1} {
         set G($name) [gate $tech $sizes $corner $celsius $name [dict get $I $name] [dict get $vds $name]]
     }
     set n(vx) $vbe1
@@ -314,17 +307,21 @@ proc hydsize::predict::nodes {tech sizes corner celsius I vds vbe1 vref} {
     set n(ao) [expr {$n(pc) + $G(xb)}]
     set n(g) [expr {$n(ao) - $G(xc3)}]
     set n(gl) [expr {$n(pc) + $G(xlc)}]
-    set n(ncas) $G(xnc)
-    set n(nb) $G(xn1)
-    set n(sn1) [expr {$n(ncas) - $G(xn1c)}]
-    set n(sn2) [expr {$n(ncas) - $G(xn2c)}]
     set n(pcn) $G(xpcn)
+
+    # The upper diodes xn1c and xa7c stand on a raised source, and the
+    # tables hold no body effect, so nb and e2 come out some tens of mV low.
+    set n(sn1) $G(xn1)
+    set n(nb) [expr {$n(sn1) + $G(xn1c)}]
+    set n(sn2) [expr {$n(nb) - $G(xn2c)}]
     set n(t) [expr {$vbe1 - $G(xa1)}]
     set n(d1) [expr {$vdd - $G(xa3)}]
-    set n(pco) [expr {$vdd - $G(xpco)}]
-    set n(s5) [expr {$n(pco) + $G(xa5c)}]
-    set n(e2) $G(xa7)
-    set n(s7) [expr {$n(ncas) - $G(xa7c)}]
+    set n(s5) [expr {$n(pc) + $G(xa5c)}]
+    set n(s6) [expr {$n(pc) + $G(xa6c)}]
+    set n(s7) $G(xa7)
+    set n(e2) [expr {$n(s7) + $G(xa7c)}]
+    set n(s8) [expr {$n(e2) - $G(xa8c)}]
+
     set n(pbias) [expr {$vdd - $G(xbp2)}]
     set n(nbias) $G(xbn1)
     set n(sn) $G(xsn)
@@ -339,11 +336,10 @@ proc hydsize::predict::nodes {tech sizes corner celsius I vds vbe1 vref} {
         xn1 $n(sn1) xn1c [expr {$n(nb) - $n(sn1)}] xn2 $n(sn2) xn2c [expr {$n(g) - $n(sn2)}] \
         xpc $G(xpc) xpcs [expr {$vdd - $n(pcn)}] xpcn $n(pcn) xnpc [expr {$n(pc)}] \
         xa1 [expr {$n(d1) - $n(t)}] xa2 [expr {$n(d1) - $n(t)}] xat $n(t) \
-        xa3 $G(xa3) xa4 $G(xa4) xa5 [expr {$vdd - $n(s5)}] xa6 [expr {$vdd - $n(s5)}] \
-        xa5c [expr {$n(s5) - $n(pg)}] xa6c [expr {$n(s5) - $n(e2)}] \
-        xa7 $n(s7) xa8 $n(s7) xa7c [expr {$n(e2) - $n(s7)}] xa8c [expr {$n(pg) - $n(s7)}] \
+        xa3 $G(xa3) xa4 $G(xa4) xa5 [expr {$vdd - $n(s5)}] xa6 [expr {$vdd - $n(s6)}] \
+        xa5c [expr {$n(s5) - $n(pg)}] xa6c [expr {$n(s6) - $n(e2)}] \
+        xa7 $n(s7) xa8 $n(s8) xa7c [expr {$n(e2) - $n(s7)}] xa8c [expr {$n(pg) - $n(s8)}] \
         xsn $G(xsn) xself1 $G(xself1) \
-        xpco $G(xpco) xnpco [expr {$n(pco)}] xnc $G(xnc) xpnc [expr {$vdd - $n(ncas)}] \
         xbp1 [expr {$vdd - $n(nbias)}] xbp2 $G(xbp2) xbn1 $G(xbn1) xbn2 $n(pbias) \
         ]
     dict create nodes [array get n] vds $d
@@ -352,7 +348,7 @@ proc hydsize::predict::nodes {tech sizes corner celsius I vds vbe1 vref} {
 # Everything that flows from vdd after release.
 proc hydsize::predict::supply_current {I} {
     set total 0.0
-    foreach name {xm1 xm2 xm3 xm3b xl xpcs xpc xa3 xa4 xa5 xa6 xpco xpnc xbp1 xbp2
+    foreach name {xm1 xm2 xm3 xm3b xl xpcs xpc xa3 xa4 xa5 xa6 xbp1 xbp2
                   xsn xself1 xself2 xself3 xsd xsm} {
         set total [expr {$total + [dict get $I $name]}]
     }
@@ -390,6 +386,9 @@ proc hydsize::predict::linear {tech sizes op} {
     # by this share of a supply step
     set copy [expr {[dict get $D xnpc gm] / [dict get $D xpcn gm]}]
     set track [expr {([dict get $D xnpc gds] + $copy * [dict get $D xpcs gds]) / [dict get $D xpc gm]}]
+    # xa5c and xa6c take their gate from pc as well, and the share reaches
+    # pg once through xa5 and once, mirrored the other way, through xa6, so
+    # it is left out
     set up [cascoded [dict get $D xa5] [dict get $D xa5c]]
     set down [cascoded [dict get $D xa8] [dict get $D xa8c]]
 
@@ -540,8 +539,9 @@ proc hydsize::predict::gain {p frequency node} {
 # NOISE
 # Every term is a current density into one node with its transfer to vref.
 # Resistors get thermal noise and the flicker of the characterised rppd
-# unit; diodes shot noise; the mirror devices and the amplifier's pair,
-# loads and nmos mirror their drain current noise.
+# unit; diodes shot noise; the mirror devices, the regulation loop's nmos
+# mirror and the amplifier's pair, loads and nmos mirror their drain
+# current noise.
 proc hydsize::predict::noise_terms {tech sizes op p frequency} {
     variable boltzmann
     variable charge
@@ -591,10 +591,10 @@ proc hydsize::predict::noise_terms {tech sizes op p frequency} {
     lappend terms [list {Q1 shot} vy [expr {2.0 * $charge * $ic1}]]
     lappend terms [list {Q2 shot} vx [expr {2.0 * $charge * $ic1 * pow($rd / ($r1 + $rd), 2)}]]
 
-    # mirror: the quarter devices on the output node both reach vref,
-    # because the regulation loop pins the current of xb to that of xl
+    # mirror: the regulation loop holds xb at the current of xl through the
+    # nmos mirror, so xm3b, xl, xn1 and xn2 reach vref as xm3 does
     set D [dict get $op devices]
-    foreach {name node} {xm1 vx xm2 vy xm3 vref xm3b vref xl vref} {
+    foreach {name node} {xm1 vx xm2 vy xm3 vref xm3b vref xl vref xn1 vref xn2 vref} {
         lappend terms [list $name $node [dict get $D $name sid]]
     }
 

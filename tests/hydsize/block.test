@@ -63,8 +63,8 @@ test block-write {the block schematic holds every device of the table with its s
     close $handle
     list [regexp -all {sg13_lv_pmos.sym} $text] [regexp -all {sg13_lv_nmos.sym} $text] \
         [regexp -all {rppd.sym} $text] [regexp {name=M1 l=16u w=8u ng=1 m=5 } $text] \
-        [regexp {name=MC3 l=2u w=10u ng=1 m=3 } $text]
-} -result {32 30 163 1 1}
+        [regexp {name=MC3 l=1u w=5u ng=1 m=3 } $text]
+} -result {30 28 163 1 1}
 
 test block-write-missing {a sizing without device sizes is refused} -body {
     hydsize::write::cells [write_sizing nomos {unset sizing(mos)}] $folder
@@ -94,7 +94,7 @@ test block-netlist-short {a block netlist one device short is refused} -body {
     puts -nonewline $handle $text
     close $handle
     hydsize::netlist::check bgr $path [file join $root design bgr sizing.tcl]
-} -returnCodes error -match glob -result {*holds 29 sg13_lv_nmos*asks for 30}
+} -returnCodes error -match glob -result {*holds 27 sg13_lv_nmos*asks for 28}
 
 # BENCH PARAMETER BLOCKS
 proc deck {name text} {

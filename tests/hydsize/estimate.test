@@ -66,7 +66,7 @@ test psrr-finite {supply rejection with a real gate node} -body {
 #   xm2:      S_id = 1e-26 A2/Hz at vy, sqrt 1e-13 * 160.02 k = 0.01600 uV/rtHz
 proc noise_case {} {
     set devices [dict create]
-    foreach name {xm1 xm2 xm3 xm3b xl xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8} {
+    foreach name {xm1 xm2 xm3 xm3b xl xn1 xn2 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8} {
         dict set devices $name [dict create sid [expr {$name eq "xm2" ? 1e-26 : 0.0}]]
     }
     set op [dict create corner {name tt process tt res typ hbt typ cap typ vdd 1.2} celsius 27 \
@@ -94,12 +94,39 @@ test noise-mirror {xm2 at vy: its drain current noise and the same gain} -body {
     list [format %.4g [dict get $term gain]] [format %.4f [expr {1e6 * sqrt([dict get $term output])}]]
 } -result {1.6e+05 0.0160}
 
+# The regulation loop holds xb at the current of xl, so the nmos mirror
+# under xb passes its noise to vref like the output device, through Rout
+# alone: sqrt 1e-26 * 600 k = 0.0600 uV/rtHz for each.
+test noise-regulation {xn1 and xn2 reach vref through Rout} -body {
+    set devices [dict create]
+    foreach name {xm1 xm2 xm3 xm3b xl xn1 xn2 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8} {
+        dict set devices $name [dict create sid [expr {$name in {xn1 xn2} ? 1e-26 : 0.0}]]
+    }
+    set op [dict create corner {name tt process tt res typ hbt typ cap typ vdd 1.2} celsius 27 \
+        core {vbe1 0.66 ic1 0.75e-6 vref 0.8} devices $devices]
+    set sizes [dict create unit_w 0.5 unit_l 10 r1_units 20 r2a_units 0 r2b_units 100 rout_units 120 tap 1]
+    set terms [hydsize::predict::noise_terms [dict create rppd,kf,typ 0.0] $sizes $op [ideal] 0.0]
+    lmap name {xn1 xn2} {
+        set term [term $terms $name]
+        list [dict get $term node] [format %.4f [expr {1e6 * sqrt([dict get $term output])}]]
+    }
+} -result {{vref 0.0600} {vref 0.0600}}
+
+test noise-regulation-missing {an operating point without xn2 fails} -body {
+    set devices [dict create]
+    foreach name {xm1 xm2 xm3 xm3b xl xn1 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8} {dict set devices $name {sid 0.0}}
+    set op [dict create corner {name tt process tt res typ hbt typ cap typ vdd 1.2} celsius 27 \
+        core {vbe1 0.66 ic1 0.75e-6 vref 0.8} devices $devices]
+    set sizes [dict create unit_w 0.5 unit_l 10 r1_units 20 r2a_units 0 r2b_units 100 rout_units 120 tap 1]
+    hydsize::predict::noise_terms [dict create rppd,kf,typ 0.0] $sizes $op [ideal] 0.0
+} -returnCodes error -match glob -result {*xn2*}
+
 # With taps at t = 0.5 the two halves of R2 (250 k each) hold half of VBE
 # each; their thermal densities into vx add up to 4kT/R2 = 3.3152e-26 A2/Hz,
 # and the tap divider adds its own term at the amplifier.
 test noise-halves {R2 split at a tap gives two halves and the tap term} -body {
     set devices [dict create]
-    foreach name {xm1 xm2 xm3 xm3b xl xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8} {dict set devices $name {sid 0.0}}
+    foreach name {xm1 xm2 xm3 xm3b xl xn1 xn2 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8} {dict set devices $name {sid 0.0}}
     set op [dict create corner {name tt process tt res typ hbt typ cap typ vdd 1.2} celsius 27 \
         core {vbe1 0.66 ic1 0.75e-6 vref 0.8} devices $devices]
     set sizes [dict create unit_w 0.5 unit_l 10 r1_units 20 r2a_units 50 r2b_units 50 rout_units 120 tap 0.5]
@@ -246,10 +273,42 @@ test margins-flag {the least margin of all is flagged once} -body {
     llength [regexp -all -inline {<- least of all} $output]
 } -result 1
 
+# OPERATING POINT
+# The cascoded mirrors copy their input's drain voltage: sn2 comes down
+# from nb by VGS of xn2c to within 10 mV of sn1, and s8 from e2 to within
+# 10 mV of s7.
+set tt [lindex [dict get $spec corners] 0]
+set op [hydsize::predict::point $tech $sizes $tt 27]
+
+test point-cascode-mirrors {the stacked-diode mirrors hold their copies at their own drain voltage} -body {
+    set n [dict get $op nodes]
+    list [expr {abs([dict get $n sn2] - [dict get $n sn1]) < 0.01}] [expr {abs([dict get $n s8] - [dict get $n s7]) < 0.01}] \
+        [expr {[dict get $n nb] > [dict get $n sn1]}] [expr {[dict get $n e2] > [dict get $n s7]}]
+} -result {1 1 1 1}
+
+# The ngspice operating point of build/netlist/bgr.spice at d6281b2, tt,
+# 27 C, gave vdd less pg, pc, ax, ao and g of 471.2, 517.6, 174.0, 177.1
+# and 525.8 mV. The prediction must lie within 10 mV of each.
+test point-against-ngspice {the mirror and cascode gates against the simulated operating point} -body {
+    set vdd [dict get $tt vdd]
+    set misses {}
+    foreach {node simulated} {pg 0.4712 pc 0.5176 ax 0.1740 ao 0.1771 g 0.5258} {
+        set predicted [expr {$vdd - [dict get $op nodes $node]}]
+        if {abs($predicted - $simulated) > 0.01} {
+            lappend misses [format "%s: predicted %.4f V, simulated %.4f V" $node $predicted $simulated]
+        }
+    }
+    if {[llength $misses]} {return [join $misses "; "]}
+    return ok
+} -result ok
+
+test point-missing-device {a sizing without the upper diode of the nmos mirror fails} -body {
+    hydsize::predict::point $tech [dict replace $sizes mos [dict remove [dict get $sizes mos] xn1c]] $tt 27
+} -returnCodes error -result {the sizing has no MOS device xn1c}
+
 # BIAS SOLUTIONS
 # A lookup that fails for any reason but the leakage floor must stop the
 # bisection, and a branch whose balance never crosses zero has no point.
-set tt [lindex [dict get $spec corners] 0]
 
 test bias-missing-device {a device the tech file lacks stops the bias solution} -body {
     set mos [dict replace [dict get $sizes mos] xbn1 {3 3 1}]

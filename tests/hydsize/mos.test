@@ -283,7 +283,7 @@ test real-between {between grid points the current lies between its neighbours} 
 } -result 1
 
 foreach {type width length corner celsius} {
-    nmos 4 2 sf -40
+    nmos 0.5 2 sf -40
     pmos 8 16 ff 100
     pmos 0.5 50 fs 63
 } {
@@ -295,9 +295,9 @@ foreach {type width length corner celsius} {
 
 # 4kT gamma gm with gamma = 2/3 for a long device in strong inversion at
 # 0.4 V of gate and 0.2 V of drain; flicker adds a little at 10 kHz.
-test real-thermal-floor {S_id of nmos 1 x 32 um sits on its thermal floor} -body {
-    set id [hydsize::mos::current $real nmos 1 32 tt 27 0.4 0.2]
-    set point [hydsize::mos::point $real nmos 1 32 tt 27 $id 0.2]
+test real-thermal-floor {S_id of nmos 2 x 32 um sits on its thermal floor} -body {
+    set id [hydsize::mos::current $real nmos 2 32 tt 27 0.4 0.2]
+    set point [hydsize::mos::point $real nmos 2 32 tt 27 $id 0.2]
     set thermal [expr {4 * 1.380649e-23 * 300.15 * 2.0 / 3.0 * [dict get $point gm]}]
     set ratio [expr {[dict get $point sid] / $thermal}]
     expr {$ratio >= 1.0 && $ratio <= 1.5 ? "ok" : $ratio}

@@ -28,7 +28,7 @@ bin/hydsize compare --values build/signoff/bgr/spec/values.csv
 | cap_cmim, 10 and 40 um squares | cap typ, bcs, wcs | capacitance per area and per perimeter |
 | every sg13_lv geometry of `hydsize/block.tcl`, one finger | tt, ss, ff, sf, fs at -40, 27 and 100 C | abs(id) over gate (0 to 1.2 V) and drain (0.05, 0.1, 0.15, 0.2, 0.3 and 0.6 V); at 0.2 V of drain, S_id at 10 kHz and cgg |
 
-Along the gate the current is a monotone cubic (Fritsch-Butland slopes) in log(id), along the drain a monotone cubic through zero at zero drain voltage, and between temperatures log(id) is linear. The drain rows are close at 0.1 to 0.2 V, where the mirror devices sit in their knee. The tech file is about 760 kB. gm and gds are differences on that surface, and VDSAT is taken as 2 ID/gm. The nmos tables hold source and bulk together, so the body effect of a raised source (the input pair, the nmos cascodes, the wide device of the bias pair) is left out. The rppd flicker density of one unit of area W L holding V is K V^2 / (W L). K is the geometric mean over the three lengths, and the kit's model gives 11% less at 5 um and 12% more at 20 um (res typ).
+Along the gate the current is a monotone cubic (Fritsch-Butland slopes) in log(id), along the drain a monotone cubic through zero at zero drain voltage, and between temperatures log(id) is linear. The drain rows are close at 0.1 to 0.2 V, where the mirror devices sit in their knee. The tech file is about 640 kB. gm and gds are differences on that surface, and VDSAT is taken as 2 ID/gm. The nmos tables hold source and bulk together, so the body effect of a raised source (the input pair, the upper diodes and cascodes of both nmos mirrors, the wide device of the bias pair) is left out. The rppd flicker density of one unit of area W L holding V is K V^2 / (W L). K is the geometric mean over the three lengths, and the kit's model gives 11% less at 5 um and 12% more at 20 um (res typ).
 
 ## Sizing
 
@@ -39,9 +39,13 @@ Along the gate the current is a monotone cubic (Fritsch-Butland slopes) in log(i
 For each corner of the specification and each temperature of its rows, `predict` takes the core from the characterised VBE and rppd at the corner's hbt and res, and the rest of the block from the MOS tables at the corner's process and supply.
 
 - **Operating point.** The mirror carries the core branch current, split into units; the constant-gm pair is solved from Eq. 3.52 with the characterised devices; the self-bias chain, the release sensor and every mirror copy are solved at their own drain voltages over three passes. Node voltages are the gate voltages stacked as in the schematic.
+
+  Both nmos mirrors are stacked-diode cascode mirrors. In the regulation loop xn1 is a diode at sn1 with the diode xn1c on top, so nb is VGS(xn1) + VGS(xn1c), and the copy's source sn2 comes down from nb by VGS(xn2c). The amplifier's mirror (xa7, xa7c, xa8, xa8c) puts s7, e2 and s8 the same way, and its pmos cascodes xa5c and xa6c stand on pc. The regulation loop holds xb, and with it the nmos mirror, at the current of xl, an eighth of a mirror unit, so xc3 carries the output branch and xm3b's eighth goes to xb.
+
+  Against the ngspice operating points of `build/netlist/bgr.spice` at d6281b2 at slow -40 C, tt 27 C, fast_lv -40 and 100 C, slow_rlow 100 C and fast 100 C, the nodes pg, pc, ax, ao and g agree within 7 mV. Because the tables hold no body effect, nb comes out 20 to 40 mV low, e2 33 to 64 mV low and the tail node t 49 to 58 mV high. So xb and xa6c are predicted with 15 to 56 mV more VDS than ngspice gives, and xn1c, xa7c and the pair with 21 to 55 mV less.
 - **vref and drift.** vref is alpha Rout times the core branch current, and drift is the box method over tmin to tmax in 1 C steps on that vref.
 - **Supply current.** The sum of every branch from vdd after release.
-- **Supply rejection and line regulation.** A small-signal model of the thesis's Fig. 3.18 (section 3.4.3) with four nodes: the mirror gate, vx, vy and vref. The amplifier drives the gate with gm (vx - vy). The gate is tied to vdd by C_EA and the mirror gates and to both rails by the amplifier's cascoded outputs. Each core branch leaks to vdd through its cascoded output conductance, and the output branch has its own, reduced by the gain of its regulation loop. The cascode gate pc falls behind vdd by about 3% of a step, because xnpc and xpcs carry more current as their drain voltages grow, so every mirror device sees its drain voltage grow and adds gds times that share. The core mirrors' part is taken back by the loop, so what reaches vref is the output device's gds less 0.6 of a core device's. Supply rejection is the gain from vdd to vref at 1 kHz, and line regulation the mean of the DC gains at vlo and vhi.
+- **Supply rejection and line regulation.** A small-signal model of the thesis's Fig. 3.18 (section 3.4.3) with four nodes: the mirror gate, vx, vy and vref. The amplifier drives the gate with gm (vx - vy). The gate is tied to vdd by C_EA and the mirror gates and to both rails by the amplifier's cascoded outputs. Each core branch leaks to vdd through its cascoded output conductance, and the output branch has its own, reduced by the gain of its regulation loop (gm of xb times the resistance at g). The cascode gate pc falls behind vdd by about 3% of a step, because xnpc and xpcs carry more current as their drain voltages grow, so every mirror device sees its drain voltage grow and adds gds times that share. The core mirrors' part is taken back by the loop, so what reaches vref is the output device's gds less 0.6 of a core device's. The amplifier's pmos cascodes take their gate from pc too, but that share reaches the gate once through xa5 and once, mirrored the other way, through xa6, so it is left out. Supply rejection is the gain from vdd to vref at 1 kHz, and line regulation the mean of the DC gains at vlo and vhi.
 - **Noise at 10 kHz.** The sum in power of the terms below, each a current density into one node of the same small-signal model, with its transfer to vref. `predict --noise CORNER,TEMP` prints them largest first.
 
 | Term | Node | Density |
@@ -51,13 +55,16 @@ For each corner of the specification and each temperature of its rows, `predict`
 | Rout | vref | 4kT/Rout plus flicker |
 | tap divider (t < 1 only) | pg | 8kT R2a R2b / R2 times gm^2 of the pair |
 | Q1, Q2 shot | vy, vx | 2q Ic1, Q2's divided by rd / (R1 + rd) |
-| xm1, xm2, xm3, xm3b, xl | vx, vy, vref | S_id of each at its point |
+| xm1, xm2 | vx, vy | S_id of each at its point |
+| xm3, xm3b, xl, xn1, xn2 | vref | S_id of each at its point |
 | amplifier | pg | S_id of the pair, the loads, their copies and the nmos mirror |
 
-- **Start-up.** Release is the time the self-bias branch takes to charge the gates on its node sn, plus the time the pull-down takes to bring the mirror gate from vdd to its clamp, and it cannot end before the ramp passes VBE plus the mirror's VSG. Slew is the mirror-gate capacitance (C_EA and about 13.5 pF of gates) times the swing from the clamp to the final gate voltage over the amplifier's tail current. Settling is 4.6 time constants of the loop, whose unity-gain frequency is gm of the pair times gm of one core mirror times (Zx - Zy) over the mirror-gate capacitance. The phases are counted from the start of the ramp and the figure from its end.
-- **Saturation margins.** VDS - VDSAT of every mirror, cascode and amplifier device at every corner and temperature, with the least of all flagged.
+The regulation loop holds xb at the current of xl through the nmos mirror, so the noise of xm3b, xl, xn1 and xn2 reaches vref as that of xm3 does. In a `.noise` run of `build/netlist/bgr.spice` at d6281b2, tt, 27 C, xn1 and xn2 gave 0.137 uV/rtHz each at vref against 0.107 predicted, and the whole 0.845 uV/rtHz against 0.829 predicted.
 
-`tests/hydsize/estimate.test` compares the noise estimate with hand calculations written out in the test (one resistor's thermal term and one mirror device's term with their gains, 0.0291 and 0.0160 uV/rtHz) and with `.noise` of a pmos mirror into one rppd unit (`tests/cases/noise_mirror.sp`, within 10%; 64.5 against 63.8 nV/rtHz when it was written). The slew term and the loop's time constant are compared with hand calculations there too.
+- **Start-up.** Release is the time the self-bias branch takes to charge the gates on its node sn, plus the time the pull-down takes to bring the mirror gate from vdd to its clamp, and it cannot end before the ramp passes VBE plus the mirror's VSG. Slew is the mirror-gate capacitance (C_EA, 2.9 pF, and 13.9 pF of gates at tt and 27 C on the committed sizing) times the swing from the clamp to the final gate voltage over the amplifier's tail current. Settling is 4.6 time constants of the loop, whose unity-gain frequency is gm of the pair times gm of one core mirror times (Zx - Zy) over the mirror-gate capacitance. The phases are counted from the start of the ramp and the figure from its end.
+- **Saturation margins.** VDS - VDSAT of every mirror, cascode and amplifier device at every corner and temperature, with the least of all flagged. VDSAT is 2 ID/gm, which for the cascodes, the nmos mirrors and the pair in weak and moderate inversion is 15 to 50 mV below the vdss that the kit's PSP model reports, so their margins come out that much larger than the ones ngspice prints. For the mirror devices xm1 to xm3b in strong inversion the two agree within 12 mV, and for xa7 and xa8 at 100 C 2 ID/gm is up to 27 mV above vdss.
+
+`tests/hydsize/estimate.test` compares the noise estimate with hand calculations written out in the test (one resistor's thermal term and one mirror device's term with their gains, 0.0291 and 0.0160 uV/rtHz, and the regulation loop's nmos mirror at vref, 0.0600 uV/rtHz) and with `.noise` of a pmos mirror into one rppd unit (`tests/cases/noise_mirror.sp`, within 10%; 64.5 against 63.8 nV/rtHz when it was written). The slew term and the loop's time constant are compared with hand calculations there too.
 
 ## Predicted beside simulated
 
