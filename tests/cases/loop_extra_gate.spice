@@ -1,0 +1,21 @@
+* loop_live_high_in.spice with a kit pmos gated from g that is not on the
+* load side of the cut.
+
+.subckt tap d g s rin=1e15 gm=0
+rin g s {rin}
+gout d s g s {gm}
+.ends
+
+.subckt bgr vdd vss vref
+vvref vref vss 0.8
+vctrl2 ctrl2 vss 0
+gdrive g vss e vss 10m
+r1 g vss 20k
+c1 g vss 15.9155n
+XMC3 e g vss tap rin=20k gm=-1m
+r2 e vss 10k
+XMX vss g vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+.ends
+
+* own nodesets, so those of the operating point bench are left out
+.nodeset v(drive)=0 v(load)=0

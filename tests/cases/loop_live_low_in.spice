@@ -1,0 +1,19 @@
+* loop_live_high_in.spice with vref at 0.5 mV over the bottom of the band.
+
+.subckt tap d g s rin=1e15 gm=0
+rin g s {rin}
+gout d s g s {gm}
+.ends
+
+.subckt bgr vdd vss vref
+vvref vref vss 0.6005
+vctrl2 ctrl2 vss 0.2995
+gdrive g vss e vss 10m
+r1 g vss 20k
+c1 g vss 15.9155n
+XMC3 e g vss tap rin=20k gm=-1m
+r2 e vss 10k
+.ends
+
+* own nodesets, so those of the operating point bench are left out
+.nodeset v(drive)=0 v(load)=0
