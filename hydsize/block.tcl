@@ -83,10 +83,10 @@ namespace eval hydsize::block {
         eighth        {2    32  1}
         cascode       {10   2   0}
         cascode_out   {5    1   0}
-        sense         {2.5  4   1}
+        sense         {2.3  4   1}
         pull_cascode  {5    4   1}
-        boost_cascode {0.5  2   1}
-        boost_mirror  {0.3  5   1}
+        boost_cascode {0.5  4   1}
+        boost_mirror  {0.4  10  1}
         pc_mirror     {2    16  1}
         pc_replica    {0.5  8   1}
         pc_sink       {3    16  1}
@@ -120,7 +120,7 @@ namespace eval hydsize::block {
     variable slope 1.5             ;# subthreshold slope factor of the pair
     variable sense_current 0.12e-6 ;# release sensor at the final point
     variable cea {44 44}           ;# C_EA, um; 44 x 44 um is about 2.9 pF
-    variable comp {8 8}            ;# output cascode gate to vdd, about 0.1 pF
+    variable comp {16 16}          ;# output cascode gate to vdd, about 0.4 pF
 
     # NODESET VALUES BELOW VDD
     # hydsize has no MOS model, so these come from the block's operating

@@ -34,7 +34,7 @@ set sizing(output_units) 3
 set sizing(rb_units) 80
 set sizing(re_units) 83
 set sizing(cea) {44 44}
-set sizing(comp) {8 8}
+set sizing(comp) {16 16}
 set sizing(mos) {
     xm1       {8 16 5}
     xm2       {8 16 5}
@@ -43,11 +43,11 @@ set sizing(mos) {
     xc1       {10 2 5}
     xc2       {10 2 5}
     xc3       {5 1 3}
-    xb        {2.5 4 1}
-    xn1c      {0.5 2 1}
-    xn1       {0.3 5 1}
-    xn2c      {0.5 2 1}
-    xn2       {0.3 5 1}
+    xb        {2.3 4 1}
+    xn1c      {0.5 4 1}
+    xn1       {0.4 10 1}
+    xn2c      {0.5 4 1}
+    xn2       {0.4 10 1}
     xl        {2 32 1}
     xlc       {5 4 1}
     xpc       {0.5 8 1}

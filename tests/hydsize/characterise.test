@@ -182,7 +182,7 @@ test mos-geometries {every distinct one-finger geometry once, by width then leng
     set pmos [hydsize::characterise::mos_geometries pmos]
     list [llength $nmos] [llength [lsort -unique $nmos]] [lrange $nmos 0 2] [lindex $nmos end] \
         [llength $pmos] [expr {{8 16} in $pmos}] [expr {{4 4} in $nmos}]
-} -result {13 13 {{0.3 5} {0.5 2} {0.5 16}} {20 4} 13 1 1}
+} -result {13 13 {{0.4 10} {0.5 4} {0.5 16}} {20 4} 13 1 1}
 
 # RPPD FLICKER
 # A unit of 2650 ohm with kf = 1e-14 at 0.1 V over 0.5 x 5 um has 4e-17
@@ -273,7 +273,7 @@ test mos-deck {a fresh MOS run matches the tech file} -constraints ngspice -body
     set models [hydsize::kit_models ihp-sg13g2]
     set tech [hydsize::tech::load [file join $root hydsize tech sg13g2.tcl] ihp-sg13g2]
     set result {}
-    foreach type {nmos pmos} geometries {{{20 4} {0.3 5}} {{8 16}}} {
+    foreach type {nmos pmos} geometries {{{20 4} {0.4 10}} {{8 16}}} {
         set run [file join $folder fresh_$type]
         set output [hydsize::characterise::simulate $models $run \
             [hydsize::characterise::mos_deck $models $type tt 27 $geometries]]

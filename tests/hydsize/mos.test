@@ -283,7 +283,7 @@ test real-between {between grid points the current lies between its neighbours} 
 } -result 1
 
 foreach {type width length corner celsius} {
-    nmos 0.5 2 sf -40
+    nmos 0.5 4 sf -40
     pmos 8 16 ff 100
     pmos 0.5 50 fs 63
 } {

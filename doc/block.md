@@ -18,13 +18,13 @@ The core cascodes share the gate net pc. pc is the gate of a narrow diode-connec
 
 ## Output branch
 
-The output branch has only vdd - vref (0.28 V at 1.08 V) for its mirror device and cascode, which leaves too little for a plain cascode to reach 250 Mohm at fast_lv (about 70 Mohm in our runs). Its cascode (xc3, 5/1 um a unit) is therefore regulated. A common-gate pmos (xb, 2.5/4 um, gate pc, source ao) senses the mirror drain ao at the same current density as the core cascodes, so ao settles where ax and ay are. Its current is turned round by an nmos cascode mirror against a pull-up xl (cascoded by xlc), and the result drives the output cascode gate g. When ao rises, xb conducts more, g falls and the output cascode draws ao back down.
+The output branch has only vdd - vref (0.28 V at 1.08 V) for its mirror device and cascode, which leaves too little for a plain cascode to reach 250 Mohm at fast_lv (about 70 Mohm in our runs). Its cascode (xc3, 5/1 um a unit) is therefore regulated. A common-gate pmos (xb, 2.3/4 um, gate pc, source ao) senses the mirror drain ao, so ao settles where ax and ay are. xb's width sets ao against ax. At 2.5/4 um, the same current density as the core cascodes, ao sat 2.6 to 4.3 mV below ax over the corners, because xb and xc1 differ in length. Since the mirror runs near its knee, the supply rejection at fast_lv, -40 C was -52.4 dB. At 2.3/4 um ao lies within 2 mV of ax at every corner, and that point gives -59.3 dB. Its current is turned round by an nmos cascode mirror against a pull-up xl (cascoded by xlc), and the result drives the output cascode gate g. When ao rises, xb conducts more, g falls and the output cascode draws ao back down.
 
 The current into Rout is xm3's less xb's, so every device that sets xb's current (xl, the nmos mirror) reaches vref with the full weight of xm3's own noise and output conductance. The sense path therefore runs at an eighth of a unit. xl and an extra device in parallel with xm3 (xm3b) are eighth-unit devices, so xm3b puts back what xb takes out and the current into Rout stays three units. The fractional devices (eighth 2/32 um) are long rather than narrow, because a long device of moderate width keeps its ratio to the unit within 0.2% over the corners, while narrow ones drifted by 17 to 32%.
 
-The nmos mirror is a stacked-diode cascode mirror. xn1 (0.3/5 um) is a diode at sn1, with xn1c (0.5/2 um) diode-connected above it at nb, where xb's current enters. xn2 takes its gate from sn1 and its cascode xn2c from nb, so xn2 sits at exactly the drain voltage of xn1 and no separate cascode bias is needed. An earlier version cascoded both sides from one bias net shared with the amplifier, which left xn1c at 12 mV at fast_lv, 100 C and xn1 and xn2 below their knee at slow, -40 C.
+The nmos mirror is a stacked-diode cascode mirror. xn1 (0.4/10 um) is a diode at sn1, with xn1c (0.5/4 um) diode-connected above it at nb, where xb's current enters. xn2 takes its gate from sn1 and its cascode xn2c from nb, so xn2 sits at exactly the drain voltage of xn1 and no separate cascode bias is needed. An earlier version cascoded both sides from one bias net shared with the amplifier, which left xn1c at 12 mV at fast_lv, 100 C and xn1 and xn2 below their knee at slow, -40 C.
 
-The loop's dominant pole is at g, with the gate of xc3 and a 8 x 8 um cap_cmim to vdd (xccg, about 0.1 pF). Its second pole is at sn1, where the two mirror gates meet a transconductance near xb's, so the phase margin is set by the ratio of the capacitance at g to the capacitance at sn1. The gain of this loop at 1 kHz multiplies the branch's output resistance, and at 100 C and 1.08 V, where xc3 runs inside its knee, it is what holds the supply rejection. A larger capacitor at g lowers that gain, so the mirror devices are kept small instead. Their area is set by noise, because their flicker current reaches vref like xm3's. At an eighth of a unit the flicker current per area is a quarter of what it was at a quarter unit, which is what lets the mirror shrink. The first design (xn1 and xn2 of 1/32 um at a quarter unit, xccg of 10 x 10 um) put that pole near 460 kHz against a crossing near 1 MHz and oscillated at 1.05 MHz at slow_rlow, -40 C.
+The loop's dominant pole is at g, with the gate of xc3 and a 16 x 16 um cap_cmim to vdd (xccg, about 0.4 pF). Its second pole is at sn1, where the two mirror gates meet a transconductance near xb's, and a third at nb, so the phase margin is set by the capacitance at g against the capacitance at sn1 and nb. The gain of this loop at 1 kHz multiplies the branch's output resistance, and at 100 C and 1.08 V, where xc3 runs inside its knee, it is what holds the supply rejection. So the capacitor at g must not grow far, and the mirror devices are kept small instead. Their area is set by noise and mismatch, because their flicker current and their ratio error reach vref like xm3's. At an eighth of a unit the flicker current per area is a quarter of what it was at a quarter unit, which lets the mirror shrink to 4 um2 a device. The first design (xn1 and xn2 of 1/32 um at a quarter unit, xccg of 10 x 10 um) put the sn1 pole near 460 kHz against a crossing near 1 MHz and oscillated at 1.05 MHz at slow_rlow, -40 C. With xccg of 8 x 8 um and a 1.5 um2 mirror the loop kept 55 deg on the schematic but fell to 35 deg with 20 fF of wiring on each of nb and sn1, which the layout can add. The 16 x 16 um capacitor keeps 57 deg with that wiring and costs about 2 dB of supply rejection at slow_rlow, 100 C.
 
 ## Error amplifier
 
