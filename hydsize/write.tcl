@@ -259,8 +259,29 @@ proc hydsize::write::bgr {sizing path} {
     save $path $lines
 }
 
+# Whether a deck runs a transient with uic. Continuation lines are joined and
+# comment lines skipped.
+proc hydsize::write::uic_transient {lines} {
+    set cards {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $cards]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    foreach card $cards {
+        if {[regexp -nocase {^\.?tran\s.*\muic\M} $card]} {return 1}
+    }
+    return 0
+}
+
 # The parameter block of each bench: its own .param lines stay, the
-# .nodeset lines are written from the predicted operating point.
+# .nodeset lines are written from the predicted operating point. A deck that
+# runs a uic transient gets none, because ngspice copies nodesets into the
+# starting state of such a run, so the block would start at its final point.
 proc hydsize::write::benches {sizingPath folder} {
     set sizing [load_sizing $sizingPath]
     foreach key {op_vref op_vbe} {
@@ -286,10 +307,19 @@ proc hydsize::write::benches {sizingPath folder} {
         if {$start < 0 || $end < $start} {error "$deck: no '* PARAMETERS' block"}
         set keep {}
         foreach line [lrange $lines [expr {$start + 1}] [expr {$end - 1}]] {
-            if {![string match -nocase .nodeset* $line]} {lappend keep $line}
+            if {![string match -nocase .nodeset* [string trim $line]]} {lappend keep $line}
+        }
+        set own $nodes
+        if {[uic_transient $lines]} {
+            set own {}
+            foreach line [concat [lrange $lines 0 $start] [lrange $lines $end end]] {
+                if {[string match -nocase .nodeset* [string trim $line]]} {
+                    error "$deck: runs a uic transient and holds '$line' outside its parameter block"
+                }
+            }
         }
         if {[lindex $lines end] eq {}} {set lines [lrange $lines 0 end-1]}
-        dict set written $deck [concat [lrange $lines 0 $start] $keep $nodes [lrange $lines $end end]]
+        dict set written $deck [concat [lrange $lines 0 $start] $keep $own [lrange $lines $end end]]
     }
     dict for {deck lines} $written {hydsize::save_lines $deck $lines}
 }

@@ -34,6 +34,8 @@ stuck    noise
 stuck    startup
 late     startup  settle_us=124:125.2
 collapse startup
+ringdown startup  settle_us=59.04:61.04
+oscillate startup
 "
 
 # SET-UP

@@ -5,22 +5,19 @@ bgr restart after a short power dip
 .param cload=1e-12
 .param tramp=1e-6
 .param dip=5e-6
-.nodeset v(vref)=0.8022
-.nodeset v(xdut.vx)=0.6574
-.nodeset v(xdut.vy)=0.6574
-.nodeset v(xdut.pg)={vdd-0.47}
-.nodeset v(xdut.pc)={vdd-0.45}
-.nodeset v(xdut.ax)={vdd-0.16}
-.nodeset v(xdut.ay)={vdd-0.16}
-.nodeset v(xdut.ao)={vdd-0.16}
-.nodeset v(xdut.g)={vdd-0.52}
-.nodeset v(xdut.ok)={vdd-0}
-.nodeset v(xdut.ctrl1)=0
-.nodeset v(xdut.ctrl2)=0
+.param tstep=12.5e-9
 * END PARAMETERS
 
 .csparam ramp={200e-6 + 2 * tramp + dip}
+.csparam tstep={tstep}
 .csparam stop_time={200e-6 + 2 * tramp + dip + 300e-6}
+.csparam hold=20e-6
+.csparam chunk=2e-6
+.csparam rounds_max=160
+.csparam coarse=0.5e-6
+
+* The options of signoff/bgr.toml, which tests/benches/run.sh does not read.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * SUPPLY AND LOAD
 * The supply comes up, falls to 0 V at 200 us for the dip and comes back,
@@ -30,38 +27,95 @@ vss vss 0 0
 xdut vdd vss vref bgr
 cl vref 0 {cload}
 
-* The options of signoff/bgr.toml, which this runner does not read.
-.options method=gear reltol=1e-4 rshunt=1e12
-
-* FINAL VALUE
+* The settling is counted from the end of the second ramp, and the step,
+* the hold and both runs are those of benches/startup.sp.
 .control
+* FINAL VALUE
 op
-
-* START-UP AND RESTART
-* The settling is counted from the end of the second ramp.
-tran 0.1u $&stop_time 0 0.1u uic
-
-* SETTLING
-let final = op1.v(vref)
-let vref_v = tran1.v(vref)
-let times = tran1.time
-let points = length(vref_v)
+let final = v(vref)
 let band = 0.01 * final
-let outside = abs(vref_v - final) gt band
-let reached = abs(times[points - 1] - stop_time) lt 1e-9
-let live = (final ge 0.6) and (final le 1.0) and (op1.v(xdut.ctrl2) lt 0.3)
-if reached and live and (outside[points - 1] eq 0)
+let live = (final ge 0.6) and (final le 1.0) and (v(xdut.ctrl2) lt 0.3)
+if live eq 0
+  echo "startup: the operating point is not live, so no transient is run"
+end
+
+* WHOLE RUN AT THE COARSE STEP
+* The fine run below ends early, because it is the costly part. This run
+* goes on to tramp + 300 us and finds a late exit or a collapse, and its
+* step still resolves a ring with a period of hold. A ring that sets in
+* after the band has held for hold needs an unstable operating point, and
+* the supply step of the stability bench finds that.
+if op1.live
+  tran $&coarse $&stop_time 0 $&coarse uic
+  let points = length(time)
+  let outside = abs(v(vref) - op1.final) gt op1.band
   let last = vecmax(outside * vector(points))
-  let edge = final - band
-  if vref_v[last] gt final
-    let edge = final + band
+  let reached = abs(time[points - 1] - stop_time) lt 1e-9
+  let steady = reached and (outside[points - 1] eq 0) and (time[last] le stop_time - hold)
+  let exit_time = ramp
+  if time[last] gt ramp
+    let exit_time = time[last]
   end
-  let entry = times[last] + (times[last + 1] - times[last]) * (edge - vref_v[last]) / (vref_v[last + 1] - vref_v[last])
-  let settle_us = (entry - ramp) * 1e6
-  if settle_us lt 0
-    let settle_us = 0
+  if steady eq 0
+    echo "startup: vref is not held inside the band at the end of the coarse run"
   end
-  echo "settle_us = $&settle_us"
+end
+
+* START-UP AT THE FINE STEP
+* The run is stopped every chunk and ends once vref has stayed inside the
+* band for hold, and not before the coarse run's last exit plus hold. It
+* first stops after one point, so that every later stop is set inside it.
+* A stop set before it starts lies behind the end of the coarse run, and
+* ngspice then warns and does not land on it.
+if op1.live
+  if tran1.steady
+    delete all
+    stop after 1
+    tran $&tstep $&stop_time 0 $&tstep uic
+    let next = tran1.exit_time + hold
+    let rounds = 0
+    let held = 0
+    let now = vecmax(time)
+    let ended = now ge stop_time * (1 - 1e-9)
+    while (held eq 0) and (ended eq 0)
+      let rounds = rounds + 1
+      delete all
+      stop when time > $&next
+      resume
+      let points = length(time)
+      let now = time[points - 1]
+      let outside = abs(v(vref) - op1.final) gt op1.band
+      let last = vecmax(outside * vector(points))
+      if (outside[points - 1] eq 0) and (time[last] le now - hold) and (now ge next)
+        let held = 1
+      end
+      if (held eq 0) and ((now lt next) or (now ge stop_time * (1 - 1e-9)) or (rounds ge rounds_max))
+        let ended = 1
+      end
+      let next = now + chunk
+      if next gt stop_time
+        let next = stop_time
+      end
+    end
+    delete all
+    if held eq 0
+      echo "startup: vref is not held inside the band in the fine run"
+    end
+
+    * SETTLING
+    if held
+      let edge = op1.final - op1.band
+      if v(vref)[last] gt op1.final
+        let edge = op1.final + op1.band
+      end
+      let entry = time[last] + (time[last + 1] - time[last]) * (edge - v(vref)[last]) / (v(vref)[last + 1] - v(vref)[last])
+      let settle_us = (entry - ramp) * 1e6
+      if settle_us lt 0
+        let settle_us = 0
+      end
+      echo "settle_us = $&settle_us"
+    end
+  end
 end
 .endc
 
