@@ -9,6 +9,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
 # CASES
 # case  bench[@corner]  figures that must be printed (name, or name=min:max)
+# The stability bands are set around run "stability cases 2026-12-23 40 us".
 # At slow the supply sweep leaves the live branch at 10 of its 25 points, so
 # line@slow covers the points that are solved again.
 cases="
@@ -36,6 +37,15 @@ late     startup  settle_us=124:125.2
 collapse startup
 ringdown startup  settle_us=59.04:61.04
 oscillate startup
+live     stability ring_pp_uv=0:0.1 supply_peak_db=-12.5:-12.3
+nostart  stability ring_pp_uv=0:0.1 supply_peak_db=-12.5:-12.3
+dead     stability
+stuck    stability
+unstable stability@slow_rlow ring_pp_uv=19500:20300 supply_peak_db=18.9:19.3
+ringing  stability ring_pp_uv=20.3:20.5 supply_peak_db=-50.5:-50.4
+peak_low stability ring_pp_uv=7.8:8.1 supply_peak_db=-10.85:-10.75
+peak_high stability ring_pp_uv=0.85:0.9 supply_peak_db=-10.85:-10.75
+dropout  stability supply_peak_db=-3.6:-3.5
 "
 
 # SET-UP
