@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 ```
 make          # characterise (when the kit or the script changed), size, write, netlist, lay out
-make test     # hydsize's tcltest suite, the bench tests, then signoff run signoff/bgr.toml
+make test     # hydsize's tcltest suite, the bench and probe tests, then signoff run signoff/bgr.toml
 ```
 
 `.ci/run` installs what is missing and runs both.
@@ -42,7 +42,7 @@ bin/hydsize compare [--values FILE[,FILE...]] [--netlist schematic|extracted]
 
 hydsize, like the Makefile, looks for the kit under `$PDK_ROOT` and takes /opt/pdk where it is not set. `netlist` checks a netlist that xschem wrote against the sizing, and the Makefile runs it after every netlist.
 
-`characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners, every sg13_lv geometry of the block at the five MOS corners and three temperatures, and cap_cmim at the three cap corners. It writes `hydsize/tech/sg13g2.tcl`. `predict` prints every figure of the specification at every corner and temperature with the saturation margins, and `compare` prints them beside the figures of `signoff sim`. doc/hydsize.md describes both and holds the comparison of one run. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch`, `design/bgr/bgr_r.sch`, their symbols and the whole block `design/bgr/bgr.sch` from it, and with `--benches` it writes the `.nodeset` lines of each bench's parameter block from the predicted operating point. All generated files are committed, and the Makefile runs `write` with `--benches benches`.
+`characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners, every sg13_lv geometry of the block at the five MOS corners and three temperatures, and cap_cmim at the three cap corners. It writes `hydsize/tech/sg13g2.tcl`. `predict` prints every figure of the specification at every corner and temperature with the saturation margins, and `compare` prints them beside the figures of `signoff sim`. doc/hydsize.md describes both and holds the comparison of one run. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch`, `design/bgr/bgr_r.sch`, their symbols and the whole block `design/bgr/bgr.sch` from it, and with `--benches` it writes the `.nodeset` lines of each bench's parameter block from the predicted operating point. A deck that runs a `uic` transient gets none, because ngspice copies nodesets into the starting state of such a run. All generated files are committed, and the Makefile runs `write` with `--benches benches`.
 
 The target table has one row a quantity, `name value unit`, with plain decimal numbers.
 
@@ -94,5 +94,10 @@ The benches in `benches/` are plain ngspice decks that instantiate `xdut vdd vss
 | psrr | psrr_1k_db |
 | noise | noise_10k_uv |
 | startup | settle_us |
+| stability | ring_pp_uv, supply_peak_db |
 
-Each prints only at the live operating point: vref between 0.6 V and 1.0 V and the start-up released (its net ctrl2 below 0.3 V), at every point of a sweep and at the start-up's final value. `tests/benches/run.sh` runs the decks on the cases in `tests/cases/` (a dead circuit, one without a start-up net, a live one, a live one whose start-up never releases, a late return into the band and a collapse) and `tests/benches/restart.sh` restarts the block after a 5 us dip of the supply. `tests/benches/run.sh BENCH NETLIST [CORNER] [NAME=VALUE ...]` runs one deck by hand with the corner's models and parameters in the order signoff uses. It leaves out the `[spice]` options of `signoff/bgr.toml`, so a deck that needs them carries its own.
+Each prints only at the live operating point: vref between 0.6 V and 1.0 V and the start-up released (its net ctrl2 below 0.3 V), at every point of a sweep and at the start-up's final value. `tests/benches/run.sh` runs the decks on the cases in `tests/cases/` (a dead circuit, one without a start-up net, a live one, a live one whose start-up never releases, a late return into the band, a collapse, a 1 MHz oscillation, a 1 MHz ring-down, the block before its loops were compensated, and stand-ins just past each stability limit) and `tests/benches/restart.sh` restarts the block after a 5 us dip of the supply. `tests/benches/run.sh BENCH NETLIST [CORNER] [NAME=VALUE ...]` runs one deck by hand with the corner's models and parameters in the order signoff uses. It leaves out the `[spice]` options of `signoff/bgr.toml`, so a deck that needs them carries its own.
+
+The start-up deck steps at 12.5 ns, from a step study on 1 MHz ring-down and oscillation cases, and ends its fine run once vref has stayed in the band for 20 us. A coarse run at 0.5 us goes on to tramp + 300 us for late exits. The stability deck steps the supply by 10 mV from the live operating point and prints the peak-to-peak of vref over the last 20 us of 40 us, and the greatest gain from vdd to vref from 1 kHz to 100 MHz. Neither needs a probe inside the block, so both run on any netlist of it. Its rows (ringing, supply_peak) are project rows in `signoff/bgr.toml`, stretch rows held by goals on the schematic figures until the block is laid out.
+
+`doc/probes/loop_gain.sh` breaks each loop of the block on a copy of a netlist (the main loop at the mirror gates pg, the output cascode's regulation loop at the gate of xc3) and prints phase margin, gain margin and crossing at all 24 points with 1 pF and 100 pF on vref. Its tests are in `tests/probes/`, and `make test` runs them.
