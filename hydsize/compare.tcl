@@ -2,6 +2,9 @@ namespace eval hydsize::compare {
     variable header {row where value unit netlist}
     variable benches {op tempco line psrr noise startup}
 
+    # rows of signoff/bgr.toml that hydsize does not predict, with their units
+    variable unpredicted {ringing uV supply_peak dB}
+
     # row, measure, limit; a prediction further off than the limit is over
     variable goals {
         vref           {percent 1}
@@ -13,10 +16,11 @@ namespace eval hydsize::compare {
 
 # READING VALUES.CSV
 # One values.csv written by signoff, as a list of dicts. Every line must
-# name a row of the specification and a corner of it, and carry a finite
-# number in the row's unit.
+# name a row of the specification or an unpredicted row of the project and a
+# corner of the specification, and carry a finite number in the row's unit.
 proc hydsize::compare::values {path spec} {
     variable header
+    variable unpredicted
     if {![file exists $path]} {error "$path: no values file"}
     if {![file readable $path]} {error "$path: cannot read the values file"}
     set handle [open $path r]
@@ -31,6 +35,9 @@ proc hydsize::compare::values {path spec} {
 
     set units [dict create]
     foreach row [dict get $spec rows] {dict set units [dict get $row name] [dict get $row unit]}
+    dict for {row unit} $unpredicted {
+        if {![dict exists $units $row]} {dict set units $row $unit}
+    }
     set corners [lmap corner [dict get $spec corners] {dict get $corner name}]
 
     set values {}
@@ -51,7 +58,7 @@ proc hydsize::compare::value_line {line units corners} {
         error "[llength $found] fields where a line holds 5 (row,where,value,unit,netlist): '$line'"
     }
     lassign $found row where value unit netlist
-    if {![dict exists $units $row]} {error "row '$row' is not a row of the specification"}
+    if {![dict exists $units $row]} {error "row '$row' is not a row of the specification or of the project"}
     if {![decimal $value]} {error "row $row at '$where': '$value' is not a finite number"}
     if {$unit ne [dict get $units $row]} {
         error "row $row is in '$unit' here and in '[dict get $units $row]' in the specification"
@@ -386,4 +393,15 @@ proc hydsize::compare::report {results} {
     }
     if {$missing} {puts "$missing predicted figures have no simulated value"}
     return $missing
+}
+
+# Simulated values of the rows that hydsize does not predict, a count a row.
+proc hydsize::compare::unpredicted_counts {values} {
+    variable unpredicted
+    set counts [dict create]
+    foreach value $values {
+        set row [dict get $value row]
+        if {[dict exists $unpredicted $row]} {dict incr counts $row}
+    }
+    return $counts
 }

@@ -190,6 +190,9 @@ proc hydsize::dispatch {root argv} {
             }
             set simulated {}
             foreach path $files {lappend simulated {*}[compare::values $path $spec]}
+            dict for {row count} [compare::unpredicted_counts $simulated] {
+                puts "hydsize: $row is not predicted; its $count simulated values are left out"
+            }
             set missing [compare::report [compare::table $predictions $simulated $netlist]]
             if {$missing} {error "$missing predicted figures have no simulated value"}
         }

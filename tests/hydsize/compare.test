@@ -81,6 +81,12 @@ test values-quoted {a quoted where with a comma reads as one field} -body {
     list [dict get $value where] [dict get $value corner] [dict get $value statistic] [dict get $value unit]
 } -result {{tt, sigma/mean of 30 samples} tt {sigma/mean of 30} {}}
 
+test values-project {a project row that hydsize does not predict is read and counted} -body {
+    set values [hydsize::compare::values [case project] $spec]
+    list [llength $values] [hydsize::compare::unpredicted_counts $values] \
+        [dict get [lindex $values 3] row] [dict get [lindex $values 3] unit]
+} -result {5 {ringing 1 supply_peak 1} ringing uV}
+
 test values-area {a size line has no corner} -body {
     set value [lindex [hydsize::compare::values $good $spec] 16]
     list [dict get $value row] [dict get $value corner] [dict get $value value] [dict get $value netlist]
@@ -91,7 +97,8 @@ test values-area {a size line has no corner} -body {
 set faults [dict create]
 dict set faults truncated    {5 {4 fields where a line holds 5 (row,where,value,unit,netlist): 'vref,tt temp=100,805.0,mV'}}
 dict set faults unterminated {5 {unterminated quote in '"tt, sigma/mean of 30 samples,0.0179,,schematic'}}
-dict set faults unknown_row  {5 {row 'vref_trim' is not a row of the specification}}
+dict set faults unknown_row  {5 {row 'vref_trim' is not a row of the specification or of the project}}
+dict set faults project_unit {5 {row ringing is in 'mV' here and in 'uV' in the specification}}
 dict set faults nan          {5 {row vref at 'tt temp=100': 'nan' is not a finite number}}
 dict set faults inf          {5 {row vref at 'tt temp=100': 'inf' is not a finite number}}
 dict set faults blank        {5 {row vref at 'tt temp=100': '' is not a finite number}}
