@@ -82,6 +82,7 @@ test: layout
 	tests/benches/run.sh || status=1; \
 	tests/benches/restart.sh || status=1; \
 	tests/probes/loop_gain.sh || status=1; \
+	tests/probes/margins.sh || status=1; \
 	signoff run signoff/bgr.toml || status=1; \
 	exit $$status
 

@@ -1,0 +1,14 @@
+* margin_live_low_in.spice at vref 0.8 V with an instance of a cell that
+* does not exist.
+
+.subckt bgr vdd vss vref
+vvref vref vss 0.8
+vctrl2 ctrl2 vss 0
+vgate g vss 0.6
+vdrain d vss 0.45
+XMN2 d g vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+XBAD d vss nocell
+.ends
+
+* own nodesets, so those of the operating point bench are left out
+.nodeset v(vref)=0.8
