@@ -8,15 +8,20 @@ bgr start-up
 * END PARAMETERS
 
 * STEP AND HOLD
-* The regulation loop crosses at up to 2.05 MHz (fast, -40 C) and the main
-* loop at 143 to 236 kHz (run "loop study 2026-12-23"). At fast, -40 C with
-* a 1 us ramp, settle_us was 16.15, 16.16, 16.16, 16.16, 16.16 and 16.16 us
+* The regulation loop crosses at up to 0.69 MHz (fast, -40 C) and the main
+* loop at 142 to 236 kHz (run "loop study 2026-12-23 final"). The step study
+* ran on an earlier sizing whose regulation loop crossed at up to 2.05 MHz
+* (run "loop study 2026-12-23"). At fast, -40 C with a 1 us ramp, settle_us
+* was 16.15, 16.16, 16.16, 16.16, 16.16 and 16.16 us
 * at 100, 50, 25, 12.5, 6.25 and 3.125 ns (run "start-up step study"), so
 * the block alone does not bound the step. The 1 MHz cases do: the ringdown
 * printed 57.91, 58.34, 59.69, 60.08 and 60.06 us at 100 to 6.25 ns, and the
 * oscillation was damped into a settling at 50 ns and above. Halving 25 ns
 * moved the ringdown by less than 0.5 us, so 25 ns resolves a 1 MHz ring.
-* The regulation loop runs at twice that frequency, so tstep is 12.5 ns.
+* That sizing's regulation loop ran at twice that frequency, so tstep is
+* 12.5 ns. On the final sizing, 12.5 and 6.25 ns gave 23.13 and 23.13 us at
+* slow_rlow, 19.34 and 19.34 us at fast and 22.12 and 22.11 us at sf, all at
+* -40 C with a 1 us ramp (run "start-up half step final").
 * hold is about three periods of the main loop at its slowest.
 .csparam ramp={tramp}
 .csparam tstep={tstep}

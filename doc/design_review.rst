@@ -9,7 +9,11 @@ requirements and that plan. Each row gives the failing case, severity, fix
 and the test or run that covers it. "Not covered yet" means that the part
 that guards it is not built. "Schematic run 3" is the signoff run of
 2026-12-23 named in doc/datasheet.md, and "schematic run 4" the one named
-in doc/hydsize.md.
+in doc/hydsize.md. The third table holds the cases of the stability work on
+the schematic, and the fourth the review of the compensated plan, by one
+reviewer who saw only the requirements and that plan. The first two tables
+describe the block before its loops were compensated, except where a row
+names a later run.
 
 .. list-table::
    :header-rows: 1
@@ -207,8 +211,8 @@ in doc/hydsize.md.
      - The release reference is a self-bias copy (xsr), and the pull-down of
        ctrl2 runs through a bias-generator device in series (xclamp2b).
        tests/benches/restart.sh drops vdd to 0 V for 5 us after start-up and
-       requires settle_us of at most 50 us at tt, slow and fast (27.5, 28.1
-       and 35.3 us). Release point runs: Q1 at 35% or more at release.
+       requires settle_us of at most 50 us at tt, slow and fast (20.4, 22.6
+       and 13.5 us in the .ci/run of schematic run 5). Release point runs: Q1 at 35% or more at release.
    * - 16
      - The fallback noise filter cannot meet the 50 us start-up
      - Rout of 667 kohm into 17 pF is 11 us, 52 us to 1% from zero; with the
@@ -307,3 +311,199 @@ Review of the block plan
      - low
      - None
      - supply_current/schematic, met at 9.58 uA. Area not measured.
+
+Stability of the schematic
+--------------------------
+
+A second measurement of the schematic found the output cascode's
+regulation loop unstable and the start-up bench blind to it (cases S1 to
+S5 of the second review). The table holds the seven failing cases as they
+were filed against the schematic of commit 4de6011 and the fix of each.
+"Loop study final" is run "loop study 2026-12-23 final"
+(doc/probes/loop_gain.txt) and "loop study base" is run "loop study
+2026-12-23 base" on the netlist of 4de6011 (doc/probes/loop_gain_base.txt).
+"Schematic run 5" is the signoff run named in doc/datasheet.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 25 7 30 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - slow_rlow, -40 C, 1 us ramp: a 1.05 MHz limit cycle from 794.4 to
+       821.0 mV up to 300 us, while the bench printed 17.6 us
+     - high
+     - The regulation loop was compensated again. Its nmos mirror (xn1,
+       xn2) put a pole near 460 kHz under a crossing near 1 MHz. The sense
+       path now carries an eighth of a unit, so the mirror can shrink to
+       0.4/10 um for the same noise, xccg is 16 x 16 um and xc3 5/1 um
+       (doc/block.md, Output branch).
+     - Rows ringing and supply_peak of the stability bench, met at all 24
+       points in schematic run 5. The case tests/cases/bench_unstable.spice
+       (the netlist of 4de6011) reads 19884 uV of ringing and +19.1 dB at
+       slow_rlow, -40 C in tests/benches/run.sh, against limits of 20 uV
+       and -11 dB.
+   * - T2
+     - fast, -40 C, 1 us ramp: 114 to 124 us to the 1% band at 5 to 10 ns
+       steps, while the bench printed 26.5 us
+     - high
+     - As T1. The ringing that held vref out of the band is gone.
+     - startup/schematic in schematic run 5. The start-up deck at 12.5 ns
+       and 6.25 ns on the final netlist (run "start-up half step final").
+   * - T3
+     - sf, -40 C, 1 us ramp: 39.9 us at 10, 5 and 2 ns, while the bench
+       printed 27.0 us
+     - high
+     - As T1, and a start-up step chosen by a step study.
+     - As T2.
+   * - T4
+     - Regulation loop broken at the gate of xmc3: 0.2 deg at fast, -40 C,
+       4.4 deg at tt, 27 C, -0.7 deg at slow_rlow, -40 C; 22 of 24 points
+       under 45 deg
+     - high
+     - As T1. The capacitor at g is sized for margin with wiring: the
+       loop kept 57 deg at fast, -40 C with 20 fF on each of nb and sn1
+       in a run of netlist variants (run "compensation study 2026-12-23").
+     - Loop study final: at least 67.1 deg with 1 pF and 66.4 deg with
+       100 pF, both at fast, -40 C, and 70.9 deg at tt, 27 C. Loop study
+       base gave -0.76 deg at slow_rlow, -40 C. tests/probes/loop_gain.sh
+       checks the probe on a two-pole loop worked out in its case file
+       (90.57 deg).
+   * - T5
+     - Main loop broken at the mirror gates: 43.8 deg at fast_lv, -40 C,
+       44.5 deg at fast, -40 C
+     - medium
+     - The core cascodes shrank from 20/4 to 10/2 um a unit, because their
+       gates made pc a pole near the crossing, and C_EA grew from 40 x 40
+       to 44 x 44 um.
+     - Loop study final: at least 54.9 deg at fast, -40 C with 1 pF and
+       100 pF, 60.1 deg at tt, 27 C.
+   * - T6
+     - The .nodeset lines of the start-up deck became the starting state of
+       its uic transient (vref 0.816 V at 0.1 ns with vdd at 0 V)
+     - medium
+     - hydsize write leaves every deck that runs a uic transient without
+       nodesets and refuses one that holds a nodeset outside its parameter
+       block. The final value's operating point landed live without
+       nodesets at all 24 points (run "start-up row 12.5 ns").
+     - tests/hydsize/write.test (uic deck, continuation line, comment, stray
+       nodeset refused). The bench cases oscillate (20 mV at 1 MHz, nothing
+       printed) and ringdown (60.08 us against 60.04 us worked out in the
+       case file) in tests/benches/run.sh.
+   * - T7
+     - Devices below saturation at 1.08 V: xa7c 69, xa5c 110 and xn1c 12 mV
+       of VDS against about 140 mV of VDSAT at fast_lv, 100 C, xn1 and xn2
+       114 and 117 against 137 mV at slow, -40 C, because one bias net
+       ncas served two mirrors
+     - medium
+     - Both nmos mirrors are stacked-diode cascode mirrors, which need no
+       cascode bias, and the amplifier's pmos cascodes take pc, so ncas,
+       pco and their four replica devices are gone.
+     - doc/probes/margins.txt (run "margins 2026-12-23 final"): at slow,
+       -40 C and fast_lv, 100 C, xa7c 317/89 and 194/149, xa5c 370/84 and
+       210/138, xn1c 359/93 and 158/146, xn1 344/110 and 185/170, xn2
+       340/110 and 192/170 mV of VDS against VDSAT. Over the 24 points only
+       xc3 is below its knee (pending row project:review:output_knee), and
+       the diode-connected xpcn of the pc replica, whose VDS is its own
+       gate voltage, by up to 27.7 mV at fast_rhigh, 100 C. The
+       main loop's DC gain at fast_lv, 100 C stays at 55 dB, because it is
+       set by about 3 nA of gate leakage of the mirror gates (30 Mohm at
+       pg), while the amplifier alone has 72 dB.
+
+Review of the compensated plan
+------------------------------
+
+One reviewer who saw only the specification, the requirements of the
+stability work and the revised doc/block.md built a reduced circuit of its
+own from the plan, choosing the parts that the plan leaves open (amplifier
+loads, the pc replica's nmos mirror, no bias generator or start-up), and
+ran it on the kit's models. Where its figures depended on those choices,
+the finding was run again on the block's own netlist, and the table gives
+that figure. "Compensation study" is run "compensation study 2026-12-23"
+(doc/probes/compensation.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 25 7 30 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The output stack cannot keep xm3 and xc3 saturated at fast_lv,
+       100 C, 1.08 V: 0.329 V of knees against 0.2775 V
+     - high
+     - None in this topology. xm3 keeps its knee (202 against 190 mV)
+       and xc3 runs inside it (85 against 138 mV), carried by the
+       regulation loop
+     - Open: pending row project:review:output_knee.
+       doc/probes/margins.txt. psrr_1k and line_regulation rows at the
+       100 C points in schematic run 5.
+   * - C2
+     - The mirror sits at its knee. In the reduced circuit its
+       drain-source voltage was 0.09 to 0.12 V
+     - medium
+     - None. The block's own pc replica gives 0.142 to 0.216 V, and the
+       least margin of a mirror unit is 1.7 mV at fast_lv, -40 C. The knee
+       is traded against the mirror's noise (doc/datasheet.md)
+     - doc/probes/margins.txt. psrr_1k, line_regulation and drift rows at
+       every point in schematic run 5.
+   * - C3
+     - Line, supply rejection and drift depend on a few mV of ao - ax.
+       ao sat 2.6 to 4.3 mV below ax in the block
+     - high
+     - xb narrowed from 2.5/4 to 2.3/4 um, so ao lies within 2 mV of ax at
+       every corner. Supply rejection at fast_lv, -40 C went from -52.4 to
+       -59.3 dB (compensation study)
+     - psrr_1k, line_regulation and drift rows in schematic run 5.
+   * - C4
+     - The regulation loop falls under 45 deg with 10 to 20 fF of wiring
+       on nb and sn1 (35.4 deg with 20 fF each on the block of d6281b2)
+     - high
+     - xccg 16 x 16 um and a 4 um2 mirror: 57.3 deg with 20 fF on each
+       of nb and sn1 at fast, -40 C, 100 pF (compensation study)
+     - Loop study final (66.4 deg without wiring). The stability rows run
+       on any netlist, so they will judge the extracted one.
+   * - C5
+     - Mismatch: the single Q1 and the small regulation mirror spread
+       vref by 2.0 to 2.3% in the reduced circuit
+     - medium
+     - The regulation mirror grew from 0.3/5 to 0.4/10 um. MOS mismatch
+       alone spreads vref by 4.30 mV (sigma) against 3.87 mV before the
+       redesign and 6.15 mV with the 0.3/5 um mirror (16 seeds each, run
+       "mismatch split 2026-12-23 compensated"). Q1 stays a single device
+     - Stretch rows vref_spread and drift_mismatch, still missed in
+       schematic run 5 (doc/datasheet.md).
+   * - C6
+     - Noise at 10 kHz over or near 1 uV/rtHz in the reduced circuit
+     - medium
+     - None. On the block's own netlist the worst is 0.96 uV/rtHz at slow,
+       100 C. xn1 and xn2 are now hydsize noise terms
+     - noise_10k row in schematic run 5. Test noise-regulation
+       (tests/hydsize/estimate.test).
+   * - C7
+     - With 100 pF on vref the start-up takes about 300 us, because Rout
+       charges the load (670 kohm x 100 pF x ln 100 is 308 us)
+     - low
+     - None. The binding rows load vref with 1 pF, and both loops keep
+       their margin at 100 pF
+     - Not covered by a row. Stated in doc/datasheet.md.
+   * - C8
+     - The eighth-unit devices carry 0.134 to 0.139 of a unit, not 0.125
+     - low
+     - None. xm3b and xl are the same device, so they cancel in the
+       output current. xb's share enters only ao - ax, which C3 sets
+     - C3.
+   * - C9
+     - The regulation mirror is at its limit at fast_lv, 100 C (xn2 7 mV
+       above VDSAT, the diodes 4 to 7 mV below)
+     - low
+     - xn1 and xn2 0.4/10 um, xn1c and xn2c 0.5/4 um
+     - doc/probes/margins.txt (xn1 185/170, xn1c 158/146, xn2 192/170 mV
+       at fast_lv, 100 C).
