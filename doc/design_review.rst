@@ -459,7 +459,7 @@ that figure. "Compensation study" is run "compensation study 2026-12-23"
        ao sat 2.6 to 4.3 mV below ax in the block
      - high
      - xb narrowed from 2.5/4 to 2.3/4 um, so ao lies within 2 mV of ax at
-       every corner. Supply rejection at fast_lv, -40 C went from -52.4 to
+       all 24 points (run "ao against ax 2026-12-23 final"). Supply rejection at fast_lv, -40 C went from -52.4 to
        -59.3 dB (compensation study)
      - psrr_1k, line_regulation and drift rows in schematic run 5.
    * - C4

@@ -10,6 +10,8 @@ The block is drawn by `hydsize write` from the device table in `hydsize/block.tc
 
 ## Core and mirror
 
+Figures in this note that name no run come from run "compensation study 2026-12-23" (doc/probes/compensation.txt).
+
 The core is the two drawn cells. bgr_q holds Q1 at vy and the 24 Q2 devices at vq2, and bgr_r holds R1 from vx to vq2, R2 from each of vx and vy to vss (t = 1, so no taps) and Rout from vref to vss.
 
 The mirror is built from one unit, an sg13_lv_pmos of 8/16 um carrying 0.4 uA at 27 C. The core branches (xm1 into vx, xm2 into vy) take five units each and the output branch (xm3) three, so alpha = 0.6 exactly. Every core mirror device has a pmos cascode of 10/2 um a unit (xc1, xc2) with its n-well tied to its source, so the body effect does not eat the headroom. The cascodes were 20/4 um at first. Their gates load pc with about 4 pF, and pc sits behind a diode of about 1.3 uS, so it made a pole near the main loop's crossing that cost 16 deg of phase margin at fast_lv, -40 C. A gate a quarter of that area gives the same W/L and the same knee.
@@ -18,7 +20,7 @@ The core cascodes share the gate net pc. pc is the gate of a narrow diode-connec
 
 ## Output branch
 
-The output branch has only vdd - vref (0.28 V at 1.08 V) for its mirror device and cascode, which leaves too little for a plain cascode to reach 250 Mohm at fast_lv (about 70 Mohm in our runs). Its cascode (xc3, 5/1 um a unit) is therefore regulated. A common-gate pmos (xb, 2.3/4 um, gate pc, source ao) senses the mirror drain ao, so ao settles where ax and ay are. xb's width sets ao against ax. At 2.5/4 um, the same current density as the core cascodes, ao sat 2.6 to 4.3 mV below ax over the corners, because xb and xc1 differ in length. Since the mirror runs near its knee, the supply rejection at fast_lv, -40 C was -52.4 dB. At 2.3/4 um ao lies within 2 mV of ax at every corner, and that point gives -59.3 dB. Its current is turned round by an nmos cascode mirror against a pull-up xl (cascoded by xlc), and the result drives the output cascode gate g. When ao rises, xb conducts more, g falls and the output cascode draws ao back down.
+The output branch has only vdd - vref (0.28 V at 1.08 V) for its mirror device and cascode, which leaves too little for a plain cascode to reach 250 Mohm at fast_lv (about 70 Mohm in our runs). Its cascode (xc3, 5/1 um a unit) is therefore regulated. A common-gate pmos (xb, 2.3/4 um, gate pc, source ao) senses the mirror drain ao, so ao settles where ax and ay are. xb's width sets ao against ax. At 2.5/4 um, the same current density as the core cascodes, ao sat 2.6 to 4.3 mV below ax at the six corner points we ran, because xb and xc1 differ in length. Since the mirror runs near its knee, the supply rejection at fast_lv, -40 C was -52.4 dB. At 2.3/4 um ao lies from 1.8 mV below to 1.4 mV above ax over the 24 points (run "ao against ax 2026-12-23 final"), and fast_lv, -40 C gives -59.3 dB. Its current is turned round by an nmos cascode mirror against a pull-up xl (cascoded by xlc), and the result drives the output cascode gate g. When ao rises, xb conducts more, g falls and the output cascode draws ao back down.
 
 The current into Rout is xm3's less xb's, so every device that sets xb's current (xl, the nmos mirror) reaches vref with the full weight of xm3's own noise and output conductance. The sense path therefore runs at an eighth of a unit. xl and an extra device in parallel with xm3 (xm3b) are eighth-unit devices, so xm3b puts back what xb takes out and the current into Rout stays three units. The fractional devices (eighth 2/32 um) are long rather than narrow, because a long device of moderate width keeps its ratio to the unit within 0.2% over the corners, while narrow ones drifted by 17 to 32%.
 
