@@ -1,7 +1,6 @@
-import re
 import sys
 
-MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.IGNORECASE)
+from probe_common import MOS, bgr_subcircuit
 
 
 def fail(message):
@@ -15,27 +14,7 @@ net = net.lower()
 devices = [device.upper() for device in devices]
 load = f"{net}_cut"
 
-# LOGICAL LINES
-lines = []
-try:
-    with open(source) as netlist:
-        for line in netlist:
-            line = line.rstrip("\n")
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            else:
-                lines.append(line)
-except OSError as error:
-    fail(f"can't read {source}: {error.strerror}")
-
-# SUBCIRCUIT BGR
-headers = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+bgr\s", line + " ", re.IGNORECASE)]
-if len(headers) != 1:
-    fail(f"{source} holds {len(headers)} .subckt bgr, not one")
-start = headers[0]
-end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
-if end is None:
-    fail(f"{source}: .subckt bgr has no .ends")
+lines, start, end = bgr_subcircuit(fail, source)
 
 # CUT
 moved = {}

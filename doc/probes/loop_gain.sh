@@ -3,12 +3,11 @@ set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 probes=$root/doc/probes
+program=loop_gain.sh
 deck=${LOOP_DECK:-$probes/loop_gain.sp}
-limits=$root/signoff/bgr.limits.toml
-config=$root/signoff/bgr.toml
-op_bench=$root/benches/op.sp
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-kit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice
+jobs=3
+[ -f "$probes/probe_common.sh" ] || { echo "$program: no $probes/probe_common.sh" >&2; exit 1; }
+source "$probes/probe_common.sh"
 
 # LOOPS
 # loop  cut net  load side (devices whose gates leave the net)
@@ -21,51 +20,24 @@ reg  g  XMC3
 # degrees of zero. A sign slip in the cut or the injection puts it near 180.
 phase_1hz_limit=90
 
-fail() { echo "loop_gain.sh: $*" >&2; exit 1; }
-
 usage() {
     fail "usage: $0 [--loop main|reg] [--corner NAME] [--temp C] [--cload F] [--jobs N] [--run NAME] [--work DIR] [NETLIST]"
 }
 
 # OPTIONS
 loops=()
-corners=()
-temps=()
 cloads=()
-jobs=3
-run_name=""
-work=""
-netlist=""
-while [ $# -gt 0 ]; do
+probe_option() {
     case $1 in
-        --loop|--corner|--temp|--cload|--jobs|--run|--work)
-            [ $# -ge 2 ] || usage
-            case $1 in
-                --loop) loops+=("$2") ;;
-                --corner) corners+=("$2") ;;
-                --temp) temps+=("$2") ;;
-                --cload) cloads+=("$2") ;;
-                --jobs) jobs=$2 ;;
-                --run) run_name=$2 ;;
-                --work) work=$2 ;;
-            esac
-            shift 2 ;;
-        -*) usage ;;
-        *)
-            [ -z "$netlist" ] || usage
-            netlist=$1
-            shift ;;
+        --loop) loops+=("$2") ;;
+        --cload) cloads+=("$2") ;;
+        *) return 1 ;;
     esac
-done
+}
+parse_options "$@"
 [ ${#loops[@]} -gt 0 ] || loops=(main reg)
-[ ${#temps[@]} -gt 0 ] || temps=(-40 27 100)
 [ ${#cloads[@]} -gt 0 ] || cloads=(1p 100p)
-netlist=${netlist:-$root/build/netlist/bgr.spice}
 
-[[ $jobs =~ ^[1-9][0-9]*$ ]] || fail "--jobs takes a whole number above 0, not $jobs"
-for temp in "${temps[@]}"; do
-    [[ $temp =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "--temp takes degrees C, not $temp"
-done
 for cload in "${cloads[@]}"; do
     [[ $cload =~ ^[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?(f|p|n|u)?$ ]] || fail "--cload takes a capacitance such as 100p, not $cload"
 done
@@ -74,80 +46,17 @@ for loop in "${loops[@]}"; do
 done
 
 # SET-UP
-for tool in ngspice python3; do
-    command -v $tool > /dev/null || fail "no $tool on PATH"
-done
-for file in "$limits" "$config" "$op_bench" "$deck" "$probes/loop_gain.py"; do
-    [ -f "$file" ] || fail "no $file"
-done
-[ -d "$kit/models" ] || fail "no kit models in $kit/models"
-compgen -G "$kit/osdi/*.osdi" > /dev/null || fail "no osdi models in $kit/osdi"
-[ -f "$netlist" ] || fail "no netlist $netlist"
-netlist=$(realpath "$netlist")
-work=${work:-$root/build/loop_gain/$(basename "$netlist" .spice)}
-mkdir -p "$work/corners" || fail "can't make $work"
-work=$(realpath "$work")
-
-# Same start-up file as signoff writes: one thread, every osdi model of the kit.
-{
-    echo "set num_threads=1"
-    echo "set ng_nomodcheck"
-    echo "set norefvalue"
-    for model in "$kit"/osdi/*.osdi; do
-        echo "osdi '$model'"
-    done
-} > "$work/.spiceinit"
-export SPICE_USERINIT_DIR=$work
-
-# CORNERS
-# Models and .params of every corner from the limits file, in its order, and
-# the [spice] options of the sign-off configuration.
-corner_list=$(python3 - "$limits" "$config" "$work" "$kit/models" "${corners[@]}" <<'PYTHON'
-import sys, tomllib
-limits, config, work, models, *wanted = sys.argv[1:]
-try:
-    found = tomllib.load(open(limits, "rb")).get("corner", [])
-    options = tomllib.load(open(config, "rb")).get("spice", {}).get("options", "")
-except (OSError, tomllib.TOMLDecodeError) as error:
-    sys.exit(f"loop_gain.sh: can't read the corners: {error}")
-corners = {corner["name"]: corner for corner in found}
-if not corners:
-    sys.exit(f"loop_gain.sh: no [[corner]] in {limits}")
-for name in wanted:
-    if name not in corners:
-        sys.exit(f"loop_gain.sh: no corner {name} in {limits}; there are {', '.join(corners)}")
-for name in wanted or corners:
-    corner = corners[name]
-    with open(f"{work}/corners/{name}.lib", "w") as lib:
-        lib.write(f".lib {models}/cornerMOSlv.lib mos_{corner['process']}\n")
-        for part, file in (("res", "RES"), ("cap", "CAP"), ("hbt", "HBT")):
-            lib.write(f".lib {models}/corner{file}.lib {part}_{corner[part]}\n")
-    with open(f"{work}/corners/{name}.params", "w") as params:
-        params.write(f".param vdd={corner['vdd']}\n")
-        for key, value in corner.get("params", {}).items():
-            params.write(f".param {key}={value}\n")
-    print(name)
-with open(f"{work}/options.spice", "w") as file:
-    file.write(f".options {options}\n" if options else "")
-PYTHON
-) || exit 1
-read -r -a corners <<< "$(tr '\n' ' ' <<< "$corner_list")"
+set_up loop_gain "$probes/loop_gain.py"
+read_corners "$program"
+bench_nodesets "$work/nodeset.spice"
 
 # CUT COPIES
-# The operating point bench's nodesets follow the design, and the cut net's
-# own line is moved to the two sides of the cut. A netlist that brings its own
-# nodesets goes without them, because ngspice stops at a nodeset expression on
-# a net that the netlist lacks.
+# The cut net's nodeset is moved to the two sides of the cut.
 for loop in "${loops[@]}"; do
     read -r _ net devices <<< "$(grep -E "^$loop " <<< "$loop_table")"
     python3 "$probes/loop_gain.py" "$netlist" "$work/$loop.spice" $net $devices > "$work/$loop.cut" \
         || fail "can't cut loop $loop at $net in $netlist"
-    if grep -qi '^\.nodeset' "$netlist"; then
-        : > "$work/$loop.nodeset"
-    else
-        sed -n '/^\* PARAMETERS$/,/^\* END PARAMETERS$/p' "$op_bench" | grep -i '^\.nodeset' \
-            | sed -E "s/v\(xdut\.$net\)=([^ ]+)/v(drive)=\1 v(load)=\1/I" > "$work/$loop.nodeset"
-    fi
+    sed -E "s/v\(xdut\.$net\)=([^ ]+)/v(drive)=\1 v(load)=\1/I" "$work/nodeset.spice" > "$work/$loop.nodeset"
 done
 
 # ONE POINT
@@ -229,19 +138,7 @@ run_point() {
     local folder=$work/$loop/${corner}_${temp}_$cload
     rm -rf "$folder"
     mkdir -p "$folder"
-    {
-        head -n 1 "$deck"
-        cat "$work/corners/$corner.lib"
-        echo ".temp $temp"
-        cat "$work/options.spice"
-        echo ".include $work/$loop.spice"
-        tail -n +2 "$deck" | grep -vi '^\.end[[:space:]]*$'
-        cat "$work/$loop.nodeset"
-        cat "$work/corners/$corner.params"
-        echo ".param cload=$cload"
-        echo ".end"
-    } > "$folder/run.sp"
-    (cd "$folder" && ngspice -b run.sp > run.log 2>&1)
+    run_deck "$folder" "$deck" "$work/$loop.spice" "$work/$loop.nodeset" "$corner" "$temp" ".param cload=$cload"
     judge "$folder/run.log" $? > "$folder/row"
 }
 
@@ -256,16 +153,10 @@ for loop in "${loops[@]}"; do
         done
     done
 done
-for point in "${points[@]}"; do
-    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
-        wait -n
-    done
-    run_point $point &
-done
-wait
+run_points
 
 # TABLE
-echo "# Written by doc/probes/loop_gain.sh on ${netlist#"$root"/}${run_name:+, run \"$run_name\"}."
+written_by
 for loop in "${loops[@]}"; do
     echo "# loop $loop cut at $(cat "$work/$loop.cut")"
 done

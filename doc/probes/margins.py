@@ -1,9 +1,9 @@
 import math
 import re
 import sys
-import tomllib
 
-MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.IGNORECASE)
+from probe_common import MOS, bgr_subcircuit
+
 NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
 PROBLEM = re.compile(
     r"(^|[^A-Za-z])(Error|ERROR|Fatal|FATAL)\b|error:|aborted|failed!|Timestep too small"
@@ -20,36 +20,6 @@ def fail(message):
     sys.exit(f"margins.py: {message}")
 
 
-# CORNERS
-# Models and .params of every corner from the limits file, in its order, and
-# the [spice] options of the sign-off configuration.
-def corners(limits, config, work, models, *wanted):
-    try:
-        found = tomllib.load(open(limits, "rb")).get("corner", [])
-        options = tomllib.load(open(config, "rb")).get("spice", {}).get("options", "")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"can't read the corners: {error}")
-    table = {corner["name"]: corner for corner in found}
-    if not table:
-        fail(f"no [[corner]] in {limits}")
-    for name in wanted:
-        if name not in table:
-            fail(f"no corner {name} in {limits}; there are {', '.join(table)}")
-    for name in wanted or table:
-        corner = table[name]
-        with open(f"{work}/corners/{name}.lib", "w") as lib:
-            lib.write(f".lib {models}/cornerMOSlv.lib mos_{corner['process']}\n")
-            for part, file in (("res", "RES"), ("cap", "CAP"), ("hbt", "HBT")):
-                lib.write(f".lib {models}/corner{file}.lib {part}_{corner[part]}\n")
-        with open(f"{work}/corners/{name}.params", "w") as params:
-            params.write(f".param vdd={corner['vdd']}\n")
-            for key, value in corner.get("params", {}).items():
-                params.write(f".param {key}={value}\n")
-        print(name)
-    with open(f"{work}/options.spice", "w") as file:
-        file.write(f".options {options}\n" if options else "")
-
-
 # DEVICES
 # Finds every device of the list in .subckt bgr and writes the deck with one
 # copy of its device block for each.
@@ -57,25 +27,7 @@ def devices(source, deck, work, *names):
     names = [name.upper() for name in names]
     if len(set(names)) != len(names):
         fail("a device is in the list twice")
-    lines = []
-    try:
-        with open(source) as netlist:
-            for line in netlist:
-                line = line.rstrip("\n")
-                if line.startswith("+") and lines:
-                    lines[-1] += " " + line[1:].strip()
-                else:
-                    lines.append(line)
-    except OSError as error:
-        fail(f"can't read {source}: {error.strerror}")
-
-    headers = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+bgr\s", line + " ", re.IGNORECASE)]
-    if len(headers) != 1:
-        fail(f"{source} holds {len(headers)} .subckt bgr, not one")
-    start = headers[0]
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        fail(f"{source}: .subckt bgr has no .ends")
+    lines, start, end = bgr_subcircuit(fail, source)
 
     found = {}
     for index in range(start + 1, end):
@@ -252,11 +204,9 @@ def table(device_file, *points):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        fail("usage: margins.py corners|devices|judge|table ...")
+        fail("usage: margins.py devices|judge|table ...")
     command, arguments = sys.argv[1], sys.argv[2:]
-    if command == "corners" and len(arguments) >= 4:
-        corners(*arguments)
-    elif command == "devices" and len(arguments) >= 4:
+    if command == "devices" and len(arguments) >= 4:
         devices(*arguments)
     elif command == "judge" and len(arguments) == 3:
         print(judge(*arguments))

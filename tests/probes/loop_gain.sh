@@ -4,44 +4,12 @@ set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 script=$root/doc/probes/loop_gain.sh
 deck=$root/doc/probes/loop_gain.sp
-cases=$root/tests/cases
 work=$root/build/probes/tests
-passed=0
-failed=0
-
-fail() { echo "$*" >&2; exit 1; }
-
-[ -x "$script" ] || fail "no $script"
-[ -f "$deck" ] || fail "no $deck"
-rm -rf "$work"
-mkdir -p "$work/decks" "$work/bin" || fail "can't make $work"
+study_options=(--corner tt --cload 1p)
+[ -f "$root/tests/probes/common.sh" ] || { echo "no $root/tests/probes/common.sh" >&2; exit 1; }
+source "$root/tests/probes/common.sh"
 
 # HELPERS
-# Each case runs the script once, then checks its status and output.
-run() {
-    local name=$1
-    shift
-    label=$name
-    errors=()
-    output=$("$@" 2>&1)
-    status=$?
-    printf '%s\n' "$output" > "$work/$name.out"
-}
-
-study() {
-    local name=$1
-    shift
-    run "$name" "$script" --corner tt --cload 1p --work "$work/$name" "$@"
-}
-
-expect_status() {
-    [ "$status" -eq "$1" ] || errors+=("ended with status $status, not $1")
-}
-
-expect_text() {
-    grep -qF -- "$1" <<< "$output" || errors+=("did not say \"$1\"")
-}
-
 column() {
     case $1 in
         pm_deg) echo 5 ;;
@@ -87,19 +55,6 @@ expect_least() {
         }
         END {exit !(rows >= 2 && own != "" && own + 0 == value + 0 && !lower)}' <<< "$output" \
         || errors+=("least $figure of $loop at $cload is $value, not below every other point")
-}
-
-finish() {
-    if [ ${#errors[@]} -eq 0 ]; then
-        echo "ok    $label"
-        passed=$((passed + 1))
-    else
-        for error in "${errors[@]}"; do
-            echo "FAIL  $label: $error"
-        done
-        echo "      see $work/$label.out"
-        failed=$((failed + 1))
-    fi
 }
 
 # CLOSED-FORM RESULT
@@ -212,38 +167,11 @@ finish
 # A garbled and a missing figure, from copies of the deck with one line changed.
 sed 's/^\( *echo "pm_deg = \)\$&pm_deg"/\16O.1"/' "$deck" > "$work/decks/garbled.sp"
 sed '/^ *echo "pm_deg = /d' "$deck" > "$work/decks/short.sp"
-for name in garbled short; do
-    [ "$(diff "$deck" "$work/decks/$name.sp" | grep -c '^<')" -eq 1 ] || fail "the $name deck does not differ from $deck in one line"
-done
-LOOP_DECK=$work/decks/garbled.sp study garbled --loop reg --temp 27 "$cases/loop_two_pole.spice"
-expect_status 1
-expect_text "FAIL printed pm_deg = 6O.1, which is no number"
-finish
-
-LOOP_DECK=$work/decks/short.sp study short --loop reg --temp 27 "$cases/loop_two_pole.spice"
-expect_status 1
-expect_text "FAIL printed no pm_deg"
-finish
+check_copies garbled short
+LOOP_DECK=$work/decks/garbled.sp study_failure garbled "FAIL printed pm_deg = 6O.1, which is no number" \
+    --loop reg --temp 27 "$cases/loop_two_pole.spice"
+LOOP_DECK=$work/decks/short.sp study_failure short "FAIL printed no pm_deg" --loop reg --temp 27 "$cases/loop_two_pole.spice"
 
 # SET-UP FAULTS
-study corner --loop reg --corner nocorner --temp 27 "$cases/loop_two_pole.spice"
-expect_status 1
-expect_text "no corner nocorner"
-finish
-
-PDK_ROOT=$work/nokit study kit --loop reg --temp 27 "$cases/loop_two_pole.spice"
-expect_status 1
-expect_text "no kit models"
-finish
-
-# Only what the script needs before it looks for ngspice.
-for tool in bash dirname grep python3; do
-    ln -sf "$(command -v $tool)" "$work/bin/$tool"
-done
-PATH=$work/bin study no_ngspice --loop reg --temp 27 "$cases/loop_two_pole.spice"
-expect_status 1
-expect_text "no ngspice on PATH"
-finish
-
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
+setup_faults --loop reg --temp 27 "$cases/loop_two_pole.spice"
+summary

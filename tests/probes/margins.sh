@@ -4,44 +4,12 @@ set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 script=$root/doc/probes/margins.sh
 deck=$root/doc/probes/margins.sp
-cases=$root/tests/cases
 work=$root/build/probes/margins_tests
-passed=0
-failed=0
-
-fail() { echo "$*" >&2; exit 1; }
-
-[ -x "$script" ] || fail "no $script"
-[ -f "$deck" ] || fail "no $deck"
-rm -rf "$work"
-mkdir -p "$work/decks" "$work/bin" || fail "can't make $work"
+study_options=(--corner tt)
+[ -f "$root/tests/probes/common.sh" ] || { echo "no $root/tests/probes/common.sh" >&2; exit 1; }
+source "$root/tests/probes/common.sh"
 
 # HELPERS
-# Each case runs the script once, then checks its status and output.
-run() {
-    local name=$1
-    shift
-    label=$name
-    errors=()
-    output=$("$@" 2>&1)
-    status=$?
-    printf '%s\n' "$output" > "$work/$name.out"
-}
-
-study() {
-    local name=$1
-    shift
-    run "$name" "$script" --corner tt --work "$work/$name" "$@"
-}
-
-expect_status() {
-    [ "$status" -eq "$1" ] || errors+=("ended with status $status, not $1")
-}
-
-expect_text() {
-    grep -qF -- "$1" <<< "$output" || errors+=("did not say \"$1\"")
-}
-
 # corner temp device, then the whole rest of its row
 expect_row() {
     local point="$1 $2 $3" rest=$4
@@ -55,19 +23,6 @@ expect_least() {
     local wanted=("$@") found=()
     mapfile -t found < <(grep '^least ' <<< "$output")
     [ "${found[*]}" = "${wanted[*]}" ] || errors+=("least lines are \"${found[*]}\", not \"${wanted[*]}\"")
-}
-
-finish() {
-    if [ ${#errors[@]} -eq 0 ]; then
-        echo "ok    $label"
-        passed=$((passed + 1))
-    else
-        for error in "${errors[@]}"; do
-            echo "FAIL  $label: $error"
-        done
-        echo "      see $work/$label.out"
-        failed=$((failed + 1))
-    fi
 }
 
 edge=(--temp 27 --device XMA1 --device XMA2 --device XM1 --device XMA7C "$cases/margin_edge.spice")
@@ -165,48 +120,12 @@ sed 's/^\( *echo "margin NAME \$&vds \)\$&vdss"/\10.1O"/' "$deck" > "$work/decks
 sed 's/^\( *echo "margin NAME \$&vds\) \$&vdss"/\1"/' "$deck" > "$work/decks/short.sp"
 sed 's/^\( *echo "\)margin NAME /\1margins NAME /' "$deck" > "$work/decks/renamed.sp"
 sed '/^ *echo "margin NAME /d' "$deck" > "$work/decks/silent.sp"
-for name in garbled short renamed silent; do
-    [ "$(diff "$deck" "$work/decks/$name.sp" | grep -c '^<')" -eq 1 ] || fail "the $name deck does not differ from $deck in one line"
-done
-MARGINS_DECK=$work/decks/garbled.sp study garbled "${edge[@]}"
-expect_status 1
-expect_text "tt 27 FAIL printed vdss = 0.1O for XMA1, which is no number"
-finish
-
-MARGINS_DECK=$work/decks/short.sp study short "${edge[@]}"
-expect_status 1
-expect_text "tt 27 FAIL printed no vdss for XMA1"
-finish
-
-MARGINS_DECK=$work/decks/renamed.sp study renamed "${edge[@]}"
-expect_status 1
-expect_text "tt 27 FAIL printed no margin line for XMA1"
-finish
-
-MARGINS_DECK=$work/decks/silent.sp study silent "${edge[@]}"
-expect_status 1
-expect_text "silent.sp has no device block with NAME and INSTANCE"
-finish
+check_copies garbled short renamed silent
+MARGINS_DECK=$work/decks/garbled.sp study_failure garbled "tt 27 FAIL printed vdss = 0.1O for XMA1, which is no number" "${edge[@]}"
+MARGINS_DECK=$work/decks/short.sp study_failure short "tt 27 FAIL printed no vdss for XMA1" "${edge[@]}"
+MARGINS_DECK=$work/decks/renamed.sp study_failure renamed "tt 27 FAIL printed no margin line for XMA1" "${edge[@]}"
+MARGINS_DECK=$work/decks/silent.sp study_failure silent "silent.sp has no device block with NAME and INSTANCE" "${edge[@]}"
 
 # SET-UP FAULTS
-study corner --corner nocorner --temp 27 --device XMN2 "$cases/margin_live_low_in.spice"
-expect_status 1
-expect_text "no corner nocorner"
-finish
-
-PDK_ROOT=$work/nokit study kit --temp 27 --device XMN2 "$cases/margin_live_low_in.spice"
-expect_status 1
-expect_text "no kit models"
-finish
-
-# Only what the script needs before it looks for ngspice.
-for tool in bash dirname grep python3; do
-    ln -sf "$(command -v $tool)" "$work/bin/$tool"
-done
-PATH=$work/bin study no_ngspice --temp 27 --device XMN2 "$cases/margin_live_low_in.spice"
-expect_status 1
-expect_text "no ngspice on PATH"
-finish
-
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
+setup_faults --temp 27 --device XMN2 "$cases/margin_live_low_in.spice"
+summary
