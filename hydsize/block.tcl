@@ -123,8 +123,10 @@ namespace eval hydsize::block {
     variable comp {16 16}          ;# output cascode gate to vdd, about 0.4 pF
 
     # NODESET VALUES BELOW VDD
-    # hydsize has no MOS model, so these come from the block's operating
-    # point at tt and 27 C. The core nodes and vref are predicted.
+    # Drops from vdd in the block's simulated operating point at tt and
+    # 27 C. The MOS tables in predict.tcl could give them too, but they hold
+    # no body effect, and a nodeset only has to land near the live point.
+    # The core nodes and vref are predicted.
     variable below_vdd {pg 0.47 pc 0.52 ax 0.17 ay 0.17 ao 0.18 g 0.53 ok 0}
 }
 

@@ -1,5 +1,6 @@
 namespace eval hydsize::netlist {
     variable models {bgr_q npn13G2 bgr_r rppd}  ;# cell, kit model of its devices
+    variable scales {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
 }
 
 # Devices the sizing puts in a cell.
@@ -8,22 +9,12 @@ proc hydsize::netlist::expected {cell sizingPath} {
     set sizing [hydsize::read_array $sizingPath sizing]
     switch -- $cell {
         bgr_q {
-            if {![dict exists $sizing q_side]} {error "$sizingPath: sizing(q_side) is missing"}
-            set side [dict get $sizing q_side]
-            if {![string is entier -strict $side] || $side < 1} {
-                error "$sizingPath: sizing(q_side) is '$side', not a positive whole number"
-            }
+            set side [q_side $sizing $sizingPath]
             return [expr {($side + 2) ** 2}]
         }
         bgr_r {
-            if {![dict exists $sizing r_pattern]} {error "$sizingPath: sizing(r_pattern) is missing"}
-            set pattern [dict get $sizing r_pattern]
-            if {[catch {
-                set count 0
-                foreach row $pattern {incr count [llength $row]}
-            }]} {
-                error "$sizingPath: sizing(r_pattern) is not a list of rows"
-            }
+            set count 0
+            foreach row [r_pattern $sizing $sizingPath] {incr count [llength $row]}
             if {$count == 0} {error "$sizingPath: sizing(r_pattern) holds no unit"}
             return $count
         }
@@ -31,7 +22,233 @@ proc hydsize::netlist::expected {cell sizingPath} {
     error "cell $cell is not one the netlist check knows (known: bgr_q bgr_r)"
 }
 
-# Device count of a cell's netlist by kit model, checked against the sizing.
+proc hydsize::netlist::q_side {sizing sizingPath} {
+    if {![dict exists $sizing q_side]} {error "$sizingPath: sizing(q_side) is missing"}
+    set side [dict get $sizing q_side]
+    if {![string is entier -strict $side] || $side < 1} {
+        error "$sizingPath: sizing(q_side) is '$side', not a positive whole number"
+    }
+    return $side
+}
+
+proc hydsize::netlist::r_pattern {sizing sizingPath} {
+    if {![dict exists $sizing r_pattern]} {error "$sizingPath: sizing(r_pattern) is missing"}
+    set pattern [dict get $sizing r_pattern]
+    if {[catch {foreach row $pattern {llength $row}}]} {
+        error "$sizingPath: sizing(r_pattern) is not a list of rows"
+    }
+    return $pattern
+}
+
+# A sizing value in um, as metres.
+proc hydsize::netlist::metres {sizing sizingPath key} {
+    if {![dict exists $sizing $key]} {error "$sizingPath: sizing($key) is missing"}
+    set value [dict get $sizing $key]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$sizingPath: sizing($key) is '$value', not a positive number"
+    }
+    expr {$value * 1e-6}
+}
+
+# EXPECTED INSTANCES
+# name -> {nets model parameters} of every device a cell must hold, with the
+# nets in the symbol's pin order and the parameters in SI units.
+proc hydsize::netlist::instances {cell sizing sizingPath} {
+    set result [dict create]
+    switch -- $cell {
+        bgr_q {
+            set outer [expr {[q_side $sizing $sizingPath] + 2}]
+            set centre [expr {$outer / 2}]
+            set q2 0
+            set dummy 0
+            for {set row 0} {$row < $outer} {incr row} {
+                for {set column 0} {$column < $outer} {incr column} {
+                    if {$row == $centre && $column == $centre} {
+                        set name XQ1
+                        set node vy
+                    } elseif {$row == 0 || $column == 0 || $row == $outer - 1 || $column == $outer - 1} {
+                        set name XQD[incr dummy]
+                        set node vss
+                    } else {
+                        set name XQ2_[incr q2]
+                        set node vq2
+                    }
+                    dict set result $name [list [list $node $node vss vss] npn13G2 {Nx 1}]
+                }
+            }
+        }
+        bgr_r {
+            set unit [unit $sizing $sizingPath]
+            set pattern [r_pattern $sizing $sizingPath]
+            set counts [dict create]
+            foreach row $pattern {
+                foreach group $row {
+                    if {$group eq "d"} continue
+                    if {![dict exists $hydsize::write::chains $group]} {
+                        error "$sizingPath: sizing(r_pattern) holds an unknown group '$group'"
+                    }
+                    dict incr counts $group
+                }
+            }
+            set done [dict create]
+            set dummy 0
+            foreach row $pattern {
+                foreach group $row {
+                    if {$group eq "d"} {
+                        dict set result XRD[incr dummy] [list {vss vss vss} rppd $unit]
+                        continue
+                    }
+                    dict incr done $group
+                    set index [dict get $done $group]
+                    lassign [dict get $hydsize::write::chains $group] first last
+                    set top [expr {$index == 1 ? $first : "${group}_[expr {$index - 1}]"}]
+                    set bottom [expr {$index == [dict get $counts $group] ? $last : "${group}_$index"}]
+                    dict set result X[string toupper $group]_$index [list [list $top $bottom vss] rppd $unit]
+                }
+            }
+        }
+        bgr {
+            foreach key {mos rb_units re_units} {
+                if {![dict exists $sizing $key]} {error "$sizingPath: sizing($key) is missing"}
+            }
+            set mos [dict get $sizing mos]
+            set unit [unit $sizing $sizingPath]
+            foreach {name symbol nets class} $hydsize::block::devices {
+                set id [hydsize::write::instance $name $symbol]
+                switch -- $symbol {
+                    sg13_lv_pmos - sg13_lv_nmos {
+                        if {![dict exists $mos $name] || [llength [dict get $mos $name]] != 3} {
+                            error "$sizingPath: sizing(mos) gives no width, length and count for $name"
+                        }
+                        lassign [dict get $mos $name] width length count
+                        dict set result X$id [list $nets $symbol \
+                            [list w [expr {$width * 1e-6}] l [expr {$length * 1e-6}] ng 1 m $count]]
+                    }
+                    npn13G2 {
+                        dict set result X$id [list $nets $symbol {Nx 1}]
+                    }
+                    cap_cmim {
+                        if {![dict exists $sizing $class] || [llength [dict get $sizing $class]] != 2} {
+                            error "$sizingPath: sizing($class) gives no width and length"
+                        }
+                        lassign [dict get $sizing $class] width length
+                        dict set result X$id [list $nets $symbol \
+                            [list w [expr {$width * 1e-6}] l [expr {$length * 1e-6}] m 1]]
+                    }
+                    bgr_q - bgr_r {
+                        dict set result $id [list $nets $symbol {}]
+                    }
+                    rppd {
+                        set key [string range $name 1 end]_units
+                        set count [dict get $sizing $key]
+                        if {![string is entier -strict $count] || $count < 1} {
+                            error "$sizingPath: sizing($key) is '$count', not a positive whole number"
+                        }
+                        lassign $nets first last
+                        set chain [string tolower $id]
+                        for {set index 1} {$index <= $count} {incr index} {
+                            set top [expr {$index == 1 ? $first : "${chain}_[expr {$index - 1}]"}]
+                            set bottom [expr {$index == $count ? $last : "${chain}_$index"}]
+                            dict set result X${id}_$index [list [list $top $bottom vss] rppd $unit]
+                        }
+                    }
+                }
+            }
+        }
+        default {error "cell $cell is not one the netlist check knows (known: bgr bgr_q bgr_r)"}
+    }
+    return $result
+}
+
+proc hydsize::netlist::unit {sizing sizingPath} {
+    list w [metres $sizing $sizingPath unit_w] l [metres $sizing $sizingPath unit_l] m 1 b 0
+}
+
+proc hydsize::netlist::ports {cell sizing} {
+    switch -- $cell {
+        bgr_q {return {vy vq2 vss}}
+        bgr_r {
+            if {[dict exists $sizing tap] && [dict get $sizing tap] != 1} {return {vx vy vq2 vo vtx vty vss}}
+            return {vx vy vq2 vo vss}
+        }
+        bgr {return {vdd vss vref}}
+    }
+}
+
+# A SPICE number with its scale letter, in SI units.
+proc hydsize::netlist::number {text} {
+    variable scales
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mantissa scale]} {
+        error "'$text' is not a number"
+    }
+    set value [expr {double($mantissa)}]
+    if {$scale ne {}} {set value [expr {$value * [dict get $scales [string tolower $scale]]}]}
+    return $value
+}
+
+# Every device line of one .subckt against the expected instances: its
+# name, nets, model and parameters, and no instance missing or twice.
+proc hydsize::netlist::match {path cell devices expected} {
+    set seen [dict create]
+    foreach device $devices {
+        lassign $device number words
+        set name [string toupper [lindex $words 0]]
+        set where "$path line $number"
+        set key [lsearch -inline -exact -nocase [dict keys $expected] $name]
+        if {$key eq {}} {error "$where: $cell holds no instance [lindex $words 0] in the sizing"}
+        if {[dict exists $seen $key]} {error "$where: a second instance [lindex $words 0]"}
+        dict set seen $key $number
+        lassign [dict get $expected $key] nets model parameters
+
+        set ports {}
+        set given [dict create]
+        set found {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> parameter value]} {
+                set parameter [string tolower $parameter]
+                if {[dict exists $given $parameter]} {error "$where: [lindex $words 0] sets $parameter twice"}
+                dict set given $parameter $value
+            } else {
+                if {[dict size $given]} {error "$where: [lindex $words 0] has a net after its parameters"}
+                lappend ports $word
+            }
+        }
+        set found [lindex $ports end]
+        set ports [lrange $ports 0 end-1]
+        if {![string equal -nocase $found $model]} {
+            error "$where: [lindex $words 0] is a $found, the sizing makes it a $model"
+        }
+        if {[string tolower $ports] ne [string tolower $nets]} {
+            error "$where: [lindex $words 0] joins '$ports', the device table joins '$nets'"
+        }
+        dict for {parameter value} $parameters {
+            set lower [string tolower $parameter]
+            if {![dict exists $given $lower]} {error "$where: [lindex $words 0] has no $parameter"}
+            if {[catch {number [dict get $given $lower]} have]} {error "$where: [lindex $words 0] $parameter: $have"}
+            if {abs($have - $value) > 1e-9 * abs($value)} {
+                error "$where: [lindex $words 0] has $parameter=[dict get $given $lower], the sizing asks for [format %g $value]"
+            }
+            dict unset given $lower
+        }
+        if {[dict size $given]} {
+            error "$where: [lindex $words 0] sets [join [dict keys $given] {, }], which the sizing does not"
+        }
+    }
+    foreach name [dict keys $expected] {
+        if {![dict exists $seen $name]} {error "$path: .subckt $cell has no $name"}
+    }
+}
+
+# Ports of a .subckt line against the cell's own.
+proc hydsize::netlist::check_ports {path number cell words sizing} {
+    set want [ports $cell $sizing]
+    if {[string tolower [lrange $words 2 end]] ne $want} {
+        error "$path line $number: .subckt $cell has ports '[lrange $words 2 end]', not '$want'"
+    }
+}
+
+# Device count of a cell's netlist by kit model, checked against the sizing,
+# then every device's nets and geometry.
 proc hydsize::netlist::check {cell path sizingPath} {
     variable models
     if {$cell eq "bgr"} {return [check_block $path $sizingPath]}
@@ -41,6 +258,7 @@ proc hydsize::netlist::check {cell path sizingPath} {
     set model [dict get $models $cell]
     if {![file readable $path]} {error "$path: no netlist"}
     set expected [expected $cell $sizingPath]
+    set sizing [hydsize::read_array $sizingPath sizing]
 
     set handle [open $path r]
     set lines [split [read $handle] \n]
@@ -67,6 +285,7 @@ proc hydsize::netlist::check {cell path sizingPath} {
         if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
             if {$first ne {}} {error "$path line $number: a second .subckt $cell"}
             set first $number
+            set header $words
         } elseif {$keyword eq ".ends" && $first ne {} && $last eq {}} {
             set last $number
         }
@@ -77,6 +296,7 @@ proc hydsize::netlist::check {cell path sizingPath} {
     # DEVICES
     set count 0
     set number 0
+    set devices {}
     foreach line $lines {
         incr number
         set text [string trim $line]
@@ -106,6 +326,7 @@ proc hydsize::netlist::check {cell path sizingPath} {
         if {![string equal -nocase $name $model]} {
             error "$path line $number: [lindex $words 0] is a $name, but $cell holds only $model"
         }
+        lappend devices [list $number $words]
         incr count
     }
 
@@ -113,6 +334,8 @@ proc hydsize::netlist::check {cell path sizingPath} {
     if {$count != $expected} {
         error "$path: .subckt $cell holds $count $model, $sizingPath asks for $expected"
     }
+    check_ports $path $first $cell $header $sizing
+    match $path $cell $devices [instances $cell $sizing $sizingPath]
     return [dict create $model $count]
 }
 
@@ -139,8 +362,11 @@ proc hydsize::netlist::block_expected {sizingPath} {
     return $expected
 }
 
+# The block's netlist: device counts by model, then every instance of bgr
+# and of the core cells that it carries.
 proc hydsize::netlist::check_block {path sizingPath} {
     set expected [block_expected $sizingPath]
+    set sizing [hydsize::read_array $sizingPath sizing]
     if {![file readable $path]} {error "$path: no netlist"}
     set handle [open $path r]
     set lines [split [read $handle] \n]
@@ -149,6 +375,8 @@ proc hydsize::netlist::check_block {path sizingPath} {
     set found [dict create]
     set inside {}
     set seen {}
+    set devices [dict create]
+    set headers [dict create]
     set number 0
     foreach line $lines {
         incr number
@@ -163,11 +391,14 @@ proc hydsize::netlist::check_block {path sizingPath} {
             if {$inside ni {bgr bgr_q bgr_r}} {error "$path line $number: an unknown cell $inside"}
             if {$inside in $seen} {error "$path line $number: a second .subckt $inside"}
             lappend seen $inside
+            dict set headers $inside [list $number $words]
+            dict set devices $inside {}
             continue
         }
         if {$keyword eq ".ends"} {set inside {}; continue}
         if {$keyword in {.end .global}} continue
         if {$inside eq {}} {error "$path line $number: '$text' stands outside every .subckt"}
+        dict lappend devices $inside [list $number $words]
         if {$inside ne "bgr"} continue
         if {![string match -nocase x* [lindex $words 0]]} {
             error "$path line $number: [lindex $words 0] is not an instance of a kit device or a cell"
@@ -184,6 +415,14 @@ proc hydsize::netlist::check_block {path sizingPath} {
     dict for {model count} $expected {
         set have [expr {[dict exists $found $model] ? [dict get $found $model] : 0}]
         if {$have != $count} {error "$path: .subckt bgr holds $have $model, $sizingPath asks for $count"}
+    }
+    foreach cell {bgr_q bgr_r} {
+        if {$cell ni $seen} {error "$path: no .subckt $cell"}
+    }
+    foreach cell {bgr bgr_q bgr_r} {
+        lassign [dict get $headers $cell] number words
+        check_ports $path $number $cell $words $sizing
+        match $path $cell [dict get $devices $cell] [instances $cell $sizing $sizingPath]
     }
     return $found
 }

@@ -191,6 +191,18 @@ proc hydsize::write::place {x y symbol nets attributes} {
     return $lines
 }
 
+# Name of a device of the block in the schematic. The kit's symbols add the
+# prefix X in the netlist, and a chain of rppd units adds _1, _2 and so on.
+proc hydsize::write::instance {name symbol} {
+    if {$symbol in {bgr_q bgr_r}} {return $name}
+    set letters {sg13_lv_pmos M sg13_lv_nmos M npn13G2 Q cap_cmim C rppd R}
+    if {![dict exists $letters $symbol]} {error "the block holds an unknown symbol $symbol"}
+    set id [string toupper [string range $name 1 end]]
+    set letter [dict get $letters $symbol]
+    if {[string index $id 0] ne $letter} {set id $letter$id}
+    return $id
+}
+
 # The whole block: core cells, mirror, amplifier, bias and start-up, every
 # device size from the sizing file.
 proc hydsize::write::bgr {sizing path} {
@@ -208,9 +220,7 @@ proc hydsize::write::bgr {sizing path} {
         set x [expr {200 + 160 * $column}]
         set y [expr {200 * $row}]
         if {[incr column] == 12} {set column 0; incr row}
-        set id [string toupper [string range $name 1 end]]
-        set letter [dict get {sg13_lv_pmos M sg13_lv_nmos M npn13G2 Q cap_cmim C rppd R bgr_q X bgr_r X} $symbol]
-        if {[string index $id 0] ne $letter} {set id $letter$id}
+        set id [instance $name $symbol]
         switch -- $symbol {
             sg13_lv_pmos - sg13_lv_nmos {
                 if {![dict exists $mos $name]} {error "sizing(mos) has no size for $name"}

@@ -10,7 +10,7 @@ set sizing [file join $root design bgr sizing.tcl]
 # Small arrays for the netlists in tests/cases: 3 x 3 npn13G2 and 4 rppd
 set small [file join $folder small.tcl]
 set handle [open $small w]
-puts $handle "set sizing(q_side) 1\nset sizing(r_pattern) {{d r1 rout d}}"
+puts $handle "set sizing(q_side) 1\nset sizing(r_pattern) {{d r1 rout d}}\nset sizing(unit_w) 0.5\nset sizing(unit_l) 9.05"
 close $handle
 
 proc case {name} {
@@ -133,6 +133,98 @@ test netlist-missing-key {a sizing without the key the count needs} -body {
     hydsize::netlist::check bgr_r [case good_r] $path
 } -returnCodes error -match glob -result {*no_pattern.tcl: sizing(r_pattern) is missing}
 
+# NETS AND GEOMETRY
+# A copy of a netlist with its text changed by a regsub, which must match.
+proc altered {name source pattern replacement} {
+    set handle [open $source r]
+    set text [read $handle]
+    close $handle
+    if {![regsub -all -line $pattern $text $replacement text]} {error "$pattern is not in $source"}
+    set path [file join $::folder $name.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set block [file join $root build netlist bgr.spice]
+testConstraint block [file exists $block]
+
+test netlist-block-size {a block netlist with XM1 at 1/0.5 um and one finger in place of 8/16 um and five} -constraints block -body {
+    hydsize::netlist::check bgr [altered xm1 $block {^(XM1 ax pg vdd vdd sg13_lv_pmos) w=8u l=16u ng=1 m=5$} {\1 w=1u l=0.5u ng=1 m=1}] $sizing
+} -returnCodes error -match glob -result {*xm1.spice line *: XM1 has w=1u, the sizing asks for 8e-06}
+
+test netlist-block-count {a block netlist with XM1 at five fingers and m=1 keeps its area but not its count} -constraints block -body {
+    hydsize::netlist::check bgr [altered xm1_ng $block {^(XM1 ax pg vdd vdd sg13_lv_pmos w=8u l=16u) ng=1 m=5$} {\1 ng=5 m=1}] $sizing
+} -returnCodes error -match glob -result {*xm1_ng.spice line *: XM1 has ng=5, the sizing asks for 1}
+
+test netlist-block-rppd {a block netlist whose every rppd unit is 1 um long} -constraints block -body {
+    hydsize::netlist::check bgr [altered rppd $block {l=9\.05e-6} {l=1e-6}] $sizing
+} -returnCodes error -match glob -result {*rppd.spice line *: XRB_1 has l=1e-6, the sizing asks for 9.05e-06}
+
+test netlist-block-pins {a block netlist whose bgr_q instance lands on the wrong pins} -constraints block -body {
+    hydsize::netlist::check bgr [altered pins $block {^xq vy vq2 vss bgr_q$} {xq vy net1 vq2 bgr_q}] $sizing
+} -returnCodes error -match glob -result {*pins.spice line *: xq joins 'vy net1 vq2', the device table joins 'vy vq2 vss'}
+
+test netlist-block-swap {a block netlist with the pair's inputs swapped} -constraints block -body {
+    hydsize::netlist::check bgr [altered swap $block {^(XMA1 d1) vx (t vss)} {\1 vy \2}] $sizing
+} -returnCodes error -match glob -result {*swap.spice line *: XMA1 joins 'd1 vy t vss', the device table joins 'd1 vx t vss'}
+
+test netlist-block-core-cell {the bgr_r that the block netlist carries is checked as well} -constraints block -body {
+    hydsize::netlist::check bgr [altered core $block {^(XR1_1 vx r1_1 vss rppd) w=0\.5e-6} {\1 w=1e-6}] $sizing
+} -returnCodes error -match glob -result {*core.spice line *: XR1_1 has w=1e-6, the sizing asks for 5e-07}
+
+set goodq [altered good_q [case short] {^XQ1 } "XQD8 vss vss vss vss npn13G2 Nx=1\nXQ1 "]
+
+test netlist-q-good {a whole 3 x 3 bgr_q passes} -body {
+    hydsize::netlist::check bgr_q $goodq $small
+} -result {npn13G2 9}
+
+test netlist-q-nets {a bgr_q whose Q1 base sits on vq2} -body {
+    hydsize::netlist::check bgr_q [altered q1 $goodq {^XQ1 vy vy} {XQ1 vy vq2}] $small
+} -returnCodes error -match glob -result {*q1.spice line 12: XQ1 joins 'vy vq2 vss vss', the device table joins 'vy vy vss vss'}
+
+test netlist-q-twice {a bgr_q with one dummy twice and another missing} -body {
+    hydsize::netlist::check bgr_q [altered twice $goodq {^XQD8 } {XQD1 }] $small
+} -returnCodes error -match glob -result {*twice.spice line 11: a second instance XQD1}
+
+test netlist-r-no-parameter {an rppd unit without its m} -body {
+    hydsize::netlist::check bgr_r [altered no_m [case good_r] {^(XR1_1 .*) m=1 b=0$} {\1 b=0}] $small
+} -returnCodes error -match glob -result {*no_m.spice line 5: XR1_1 has no m}
+
+test netlist-r-garbled-parameter {an rppd unit whose width is no number} -body {
+    hydsize::netlist::check bgr_r [altered garbled_w [case good_r] {^(XR1_1 vx vq2 vss rppd) w=0\.5e-6} {\1 w=unit}] $small
+} -returnCodes error -match glob -result {*garbled_w.spice line 5: XR1_1 w: 'unit' is not a number}
+
+test netlist-r-extra-parameter {an rppd unit with a parameter the sizing does not set} -body {
+    hydsize::netlist::check bgr_r [altered extra_p [case good_r] {^(XR1_1 .* b=0)$} {\1 nf=2}] $small
+} -returnCodes error -match glob -result {*extra_p.spice line 5: XR1_1 sets nf, which the sizing does not}
+
+test netlist-r-ports {a bgr_r whose ports come in another order} -body {
+    hydsize::netlist::check bgr_r [altered ports [case good_r] {^\.subckt bgr_r vx vy vq2 vo vss$} {.subckt bgr_r vx vy vo vq2 vss}] $small
+} -returnCodes error -match glob -result {*ports.spice line 2: .subckt bgr_r has ports 'vx vy vo vq2 vss', not 'vx vy vq2 vo vss'}
+
+test netlist-r-chain-order {two units of one chain in the wrong order} -body {
+    set path [file join $folder chain.tcl]
+    set handle [open $path w]
+    puts $handle "set sizing(q_side) 1\nset sizing(r_pattern) {{d r1 r1 d}}\nset sizing(unit_w) 0.5\nset sizing(unit_l) 9.05"
+    close $handle
+    set good [altered chain_good [case good_r] {^XROUT_1 vo vss vss} {XR1_2 r1_1 vq2 vss}]
+    set good [altered chain_good [file join $folder chain_good.spice] {^XR1_1 vx vq2 vss} {XR1_1 vx r1_1 vss}]
+    catch {hydsize::netlist::check bgr_r $good $path} first
+    set bad [altered chain_bad $good {^XR1_2 r1_1 vq2 vss} {XR1_2 vq2 r1_1 vss}]
+    catch {hydsize::netlist::check bgr_r $bad $path} second
+    list $first [string match {*chain_bad.spice line 6: XR1_2 joins 'vq2 r1_1 vss', the device table joins 'r1_1 vq2 vss'} $second]
+} -result {{rppd 4} 1}
+
+test netlist-number {SPICE numbers with and without scale letters} -body {
+    lmap text {8u 0.5e-6 9.05E-6 1meg 2.5k 3 .5n 4U} {format %.6g [hydsize::netlist::number $text]}
+} -result {8e-06 5e-07 9.05e-06 1e+06 2500 3 5e-10 4e-06}
+
+test netlist-number-garbled {a value that is no number} -body {
+    lmap text {8e 4um {} u} {catch {hydsize::netlist::number $text}}
+} -result {1 1 1 1}
+
 # SCHEMATICS THAT MUST FAIL IN THE MAKEFILE RULE
 # Cut in its first instance line, the schematic still netlists with status 0,
 # and xschem writes '.subckt bgr_q' with no port and no device.
@@ -156,5 +248,32 @@ test netlist-make-missing-symbol {a symbol the kit lacks fails the rule and leav
     garble $copy [regsub {sg13g2_pr/npn13G2\.sym} [schematic] sg13g2_pr/nosuch.sym]
     outcome $copy {*}[run_make $copy build/netlist/bgr_q.spice]
 } -match glob -result {1 {hydsize: build/netlist/bgr_q.spice line 4: xschem found no symbol (QD1 - nosuch IS MISSING)} 0}
+
+# With the bgr_q symbol's pins at half their pitch, as a write.tcl with the
+# pitch halved makes it, xschem joins xq's pins to the labels it finds and
+# writes 'xq vy net1 vq2 bgr_q' with status 0.
+test netlist-make-pin-pitch {a bgr_q symbol at half its pin pitch fails the block's rule and leaves no netlist} -body {
+    set copy [tree netlist-pitch]
+    lassign [run_make $copy build/netlist/bgr.spice] status output
+    if {$status} {error "the committed block did not build in $copy:\n$output"}
+    foreach path [files [file join $copy build]] {file mtime $path $::base}
+    set path [file join $copy design bgr bgr_q.sym]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach {old new} {20 10 40 20} {
+        set low [expr {$old - 2.5}]
+        set high [expr {$old + 2.5}]
+        set text [string map [list "-62.5 $low -57.5 $high" "-62.5 [expr {$new - 2.5}] -57.5 [expr {$new + 2.5}]" \
+            "-60 $old -40 $old" "-60 $new -40 $new"] $text]
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    file mtime $path [expr {$::base + 50}]
+    lassign [run_make $copy build/netlist/bgr.spice] status output
+    list [expr {$status != 0}] [lsearch -inline -glob [split $output \n] {hydsize: *}] \
+        [file exists [file join $copy build netlist bgr.spice]]
+} -match glob -result {1 {hydsize: build/netlist/bgr.spice line *: xq joins 'vy net1 vq2', the device table joins 'vy vq2 vss'} 0}
 
 cleanupTests
