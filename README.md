@@ -40,7 +40,7 @@ bin/hydsize predict [--limits signoff/bgr.limits.toml] [--noise [CORNER,TEMP]] [
 bin/hydsize compare [--values FILE[,FILE...]] [--netlist schematic|extracted]
 ```
 
-hydsize, like the Makefile, looks for the kit under `$PDK_ROOT` and takes /opt/pdk where it is not set. `netlist` checks a netlist that xschem wrote against the sizing, and the Makefile runs it after every netlist.
+hydsize, like the Makefile, looks for the kit under `$PDK_ROOT` and takes /opt/pdk where it is not set. `netlist` checks a netlist that xschem wrote against the sizing and the block's device table: the ports of each cell, every instance's nets in pin order, its model and its geometry (w, l, ng and m of a MOS device, w, l, m and b of an rppd unit, Nx of an npn13G2). The Makefile runs it after every netlist.
 
 `characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners, every sg13_lv geometry of the block at the five MOS corners and three temperatures, and cap_cmim at the three cap corners. It writes `hydsize/tech/sg13g2.tcl`. `predict` prints every figure of the specification at every corner and temperature with the saturation margins, and `compare` prints them beside the figures of `signoff sim`. doc/hydsize.md describes both and holds the comparison of one run. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch`, `design/bgr/bgr_r.sch`, their symbols and the whole block `design/bgr/bgr.sch` from it, and with `--benches` it writes the `.nodeset` lines of each bench's parameter block from the predicted operating point. A deck that runs a `uic` transient gets none, because ngspice copies nodesets into the starting state of such a run. All generated files are committed, and the Makefile runs `write` with `--benches benches`.
 
