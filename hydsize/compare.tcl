@@ -196,7 +196,8 @@ proc hydsize::compare::simulate {root config benches netlist {cores 3}} {
     return $paths
 }
 
-# A top-level name = "..." before the first table overrides the file name.
+# A top-level name before the first table overrides the file name. TOML
+# allows it as a basic or a literal string.
 proc hydsize::compare::output_name {config} {
     set name [file rootname [file tail $config]]
     if {$name eq "signoff"} {set name main}
@@ -204,7 +205,9 @@ proc hydsize::compare::output_name {config} {
         set handle [open $config r]
         foreach line [split [read $handle] \n] {
             if {[string match {\[*} [string trim $line]]} break
-            regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name
+            if {[regexp {^\s*name\s*=\s*(?:"([^"]*)"|'([^']*)')} $line -> basic literal]} {
+                set name $basic$literal
+            }
         }
         close $handle
     }

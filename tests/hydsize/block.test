@@ -47,9 +47,21 @@ test block-sensor-above-q1 {Q1 at or below the sensor current is refused} -body 
     hydsize::block::size [core ic1 0.12e-6]
 } -returnCodes error -match glob -result {*no more than the release sensor*}
 
-test block-garbled {a non-numeric branch current is refused} -body {
+test block-garbled {a non-numeric branch current is refused by the input check} -body {
     hydsize::block::size [core branch 2.0x]
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -result {branch came out as 2.0x, not a finite positive number}
+
+test block-zero-alpha {a zero alpha is refused by the input check} -body {
+    hydsize::block::size [core alpha 0]
+} -returnCodes error -result {alpha came out as 0, not a finite positive number}
+
+test block-negative-unit {a negative unit resistor is refused by the input check} -body {
+    hydsize::block::size [core unit_ohm -4735.7]
+} -returnCodes error -result {unit_ohm came out as -4735.7, not a finite positive number}
+
+test block-nan-ic1 {a NaN Q1 current is refused by the input check} -body {
+    hydsize::block::size [core ic1 NaN]
+} -returnCodes error -result {ic1 came out as NaN, not a finite positive number}
 
 test block-missing {a core solution without alpha is refused} -body {
     hydsize::block::size [dict remove [core] alpha]
@@ -76,7 +88,11 @@ test block-write-bad-size {a device size that is not three numbers is refused} -
 
 test block-write-zero {a zero width is refused} -body {
     hydsize::write::cells [write_sizing zero {dict set sizing(mos) xa1 {0 4 1}}] $folder
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -result {xa1 size came out as 0, not a finite positive number}
+
+test block-write-garbled {a length that is not a number is refused} -body {
+    hydsize::write::cells [write_sizing garbled {dict set sizing(mos) xa1 {20 4x 1}}] $folder
+} -returnCodes error -result {xa1 size came out as 4x, not a finite positive number}
 
 # NETLIST OF THE BLOCK
 test block-netlist {the built block netlist holds what the sizing asks} -body {

@@ -350,6 +350,29 @@ test output-name {the output folder takes the config's name, or its file name} -
         [hydsize::compare::output_name [file join $root signoff bgr.toml]]
 } -result {chip main bgr}
 
+proc config {name text} {
+    set path [file join $::folder $name.toml]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test output-name-comment {a commented name is passed over, before or after the real one} -body {
+    list [hydsize::compare::output_name [config after "name = \"chip\"\n# name = \"old\"\n\n\[library\]\n"]] \
+        [hydsize::compare::output_name [config before "# name = \"old\"\nname = \"chip\"\n\n\[library\]\n"]] \
+        [hydsize::compare::output_name [config unnamed "kind = \"analog\"\n  # name = \"old\"\n\[library\]\nname = \"not this\"\n"]]
+} -result {chip chip unnamed}
+
+test output-name-literal {a name in a literal string is taken as signoff takes it} -body {
+    list [hydsize::compare::output_name [config literal "name = 'chip'\n\[library\]\n"]] \
+        [hydsize::compare::output_name [config tight "name=\"chip\" # the block\n"]]
+} -result {chip chip}
+
+test output-name-key {a key that ends in name is not the name} -body {
+    hydsize::compare::output_name [config keyed "cell_name = \"old\"\n\[library\]\n"]
+} -result keyed
+
 # COMMAND LINE
 test cli-netlist {compare refuses an unknown netlist} -body {
     hydsize::dispatch $root {compare --netlist layout}
@@ -362,6 +385,19 @@ test cli-stray {compare takes no bare file} -body {
 test cli-option {compare refuses an unknown option} -body {
     hydsize::dispatch $root {compare --bench op}
 } -returnCodes error -result {unknown option --bench}
+
+# compare_limits.toml holds the tt corner at 27 C alone, so seven figures are
+# predicted. values_no_drift.csv is values_complete.csv without the drift line.
+test cli-missing {a predicted figure with no simulated value fails the compare} -body {
+    quiet {hydsize::dispatch $root [list compare --limits [file join $cases compare_limits.toml] \
+        --values [case no_drift]]}
+} -returnCodes error -result {1 predicted figures have no simulated value}
+
+test cli-complete {with every predicted figure simulated the compare passes} -body {
+    quiet {hydsize::dispatch $root [list compare --limits [file join $cases compare_limits.toml] \
+        --values [case complete]]}
+    concat passed
+} -result passed
 
 test cli-usage {usage names compare} -body {
     string match {*hydsize compare ?--config FILE? ?--limits FILE? ?--netlist schematic|extracted? ?--values FILE\[,FILE...\]?*} [hydsize::usage]

@@ -87,6 +87,8 @@ dict set faults header      [list 24 {table [[bench]] is not read here (only [[c
 dict set faults key         [list 27 {'mni' is not a key of [[spec]] (known: name, figure, min, max, unit, about, reason, cell, stretch, samples, statistic, corners, at, out_of_reach)}]
 dict set faults type        [list 28 {'max' must be a number, not a string}]
 dict set faults corner      [list 59 {row startup_mismatch_cold names corner 'hot', which is not a [[corner]]}]
+dict set faults inline_twice [list 30 {'temp' is set twice in an inline table}]
+dict set faults boolean_string [list 74 {'stretch' must be a boolean, not a string}]
 dict for {name fault} $faults {
     lassign $fault line message
     set path [file join $cases spec_$name.toml]
@@ -94,6 +96,17 @@ dict for {name fault} $faults {
         hydsize::spec::read $path
     } -returnCodes error -result "$path:$line: $message"
 }
+
+# spec_tabs.toml is spec_small.toml with tabs around '=' and after commas.
+# spec_false.toml sets stretch = false in vref_spread.
+test small-tabs {tabs read the same as spaces} -body {
+    hydsize::spec::read [file join $cases spec_tabs.toml]
+} -result [hydsize::spec::read [file join $cases spec_small.toml]]
+
+test small-false {stretch = false reads as 0 and stretch = true as 1} -body {
+    list [dict get [row [hydsize::spec::read [file join $cases spec_small.toml]] vref_spread] stretch] \
+        [dict get [row [hydsize::spec::read [file join $cases spec_false.toml]] vref_spread] stretch]
+} -result {1 0}
 
 test fault-missing {a missing specification fails} -body {
     hydsize::spec::read [file join $cases spec_none.toml]
@@ -108,6 +121,30 @@ test line-table {an inline table of arrays and scalars} -body {
     hydsize::spec::plain [lindex [hydsize::spec::line {at = {temp = [-40, 125], vdd = 1.0, cload = ["1p", "4p"]}}] 2]
 } -result {temp {-40 125} vdd 1.0 cload {1p 4p}}
 
+foreach {name text} {
+    before     "max\t= 40"
+    after      "max =\t40"
+    leading    "\tmax = 40"
+    trailing   "max = 40\t# note"
+} {
+    test line-tab-$name "a tab reads as a space in '$text'" -body {
+        hydsize::spec::line $text
+    } -result {key max {integer 40}}
+}
+
+test line-tab-table {tabs inside an inline table read as spaces} -body {
+    hydsize::spec::line "at = \{temp\t= \[-40,\t27\],\ttramp =\t1e-6\}"
+} -result [hydsize::spec::line {at = {temp = [-40, 27], tramp = 1e-6}}]
+
+test line-booleans {false and true read as the booleans 0 and 1} -body {
+    list [hydsize::spec::line {stretch = false}] [hydsize::spec::line {stretch = true}] \
+        [hydsize::spec::line {stretch = [false, true]}]
+} -result {{key stretch {boolean 0}} {key stretch {boolean 1}} {key stretch {array {{boolean 0} {boolean 1}}}}}
+
+test take-false {a boolean key takes false as 0} -body {
+    hydsize::spec::take stretch boolean [lindex [hydsize::spec::line {stretch = false}] 2]
+} -result 0
+
 foreach {name text message} {
     nan      {max = nan}              {cannot read the value 'nan'}
     inf      {max = inf}              {cannot read the value 'inf'}
@@ -119,6 +156,11 @@ foreach {name text message} {
     escape   {about = "a\q"}          {bad escape ?q in a string}
     empty    {max =}                  {no value after '='}
     section  {[library]}              {table header '?library?' is not read here *}
+    capital  {stretch = False}        {cannot read the value 'False'}
+    falsey   {stretch = falsey}       {cannot read the value 'falsey'}
+    twice    {at = {temp = 27, temp = 100}}   {'temp' is set twice in an inline table}
+    quoted   {at = {temp = 27, "temp" = 100}} {'temp' is set twice in an inline table}
+    params   {params = {tmin = -40, tmax = 100, tmin = -30}} {'tmin' is set twice in an inline table}
 } {
     test scan-$name "'$text' is refused" -body {
         hydsize::spec::line $text
