@@ -135,4 +135,105 @@ test spread-typ {predicted vref over five temperatures at typ against the simula
     return ok
 } -result ok
 
+# PREDICTED FIGURES AGAINST SCHEMATIC RUN 6
+# tests/fixtures/schematic_run_6_values.csv is the values.csv of "schematic
+# run 6", the signoff run of signoff/bgr.toml on the committed sizing, as
+# written. At tt, 27 C it gave 0.83634 uV/rtHz and 7.49736 uA, and
+# -66.5249 dB of supply rejection at tt, -40 C.
+set run6 [file join $root tests fixtures schematic_run_6_values.csv]
+set spec [hydsize::spec::read [file join $root signoff bgr.limits.toml]]
+
+# The single schematic value of a row at a corner and temperature.
+proc run_value {path row corner celsius} {
+    global spec
+    set found {}
+    foreach value [hydsize::compare::values $path $spec] {
+        if {[dict get $value row] ne $row || [dict get $value corner] ne $corner} continue
+        if {[dict get $value netlist] ne "schematic" || [dict get $value sample] ne {} || [dict get $value statistic] ne {}} continue
+        set at [dict get $value at]
+        if {[dict keys $at] ne {temp} || [dict get $at temp] != $celsius} continue
+        lappend found [dict get $value value]
+    }
+    if {[llength $found] != 1} {error "[file tail $path] holds [llength $found] values of $row at $corner, $celsius C"}
+    lindex $found 0
+}
+
+proc corner_named {name} {
+    foreach corner [dict get $::spec corners] {
+        if {[dict get $corner name] eq $name} {return $corner}
+    }
+    error "the specification has no corner $name"
+}
+
+# Operating point, small-signal model and noise terms of one place, once.
+proc predicted {name celsius} {
+    global tech sizes
+    if {![info exists ::predictions($name,$celsius)]} {
+        set corner [corner_named $name]
+        set op [hydsize::predict::point $tech $sizes $corner $celsius]
+        set p [hydsize::predict::linear $tech $sizes $op]
+        set terms [hydsize::predict::noise_terms $tech $sizes $op $p $hydsize::predict::noise_frequency]
+        set ::predictions($name,$celsius) [dict create op $op p $p terms $terms]
+    }
+    set ::predictions($name,$celsius)
+}
+
+test run6-noise {predicted noise_10k at tt, 27 C within 20% of schematic run 6} -body {
+    set value [run_value $run6 noise_10k tt 27]
+    set noise [expr {1e6 * [hydsize::predict::noise_total [dict get [predicted tt 27] terms]]}]
+    if {![near $noise $value 0.2]} {return "predicted [format %.4g $noise] uV/rtHz, simulated $value uV/rtHz"}
+    return ok
+} -result ok
+
+# hydsize's goal for the supply current is 5%.
+test run6-supply {predicted supply current at tt, 27 C within 5% of schematic run 6} -body {
+    set value [run_value $run6 supply_current tt 27]
+    set supply [expr {1e6 * [dict get [predicted tt 27] op supply]}]
+    if {![near $supply $value 0.05]} {return "predicted [format %.4g $supply] uA, simulated $value uA"}
+    return ok
+} -result ok
+
+# The supply rejection is taken at -40 C, where the model lies closest to
+# the simulation. At 27 C it predicts a deeper null than the block has.
+# A supply path into pg of the wrong sign gives about -20 dB.
+test run6-psrr {predicted psrr_1k at tt, -40 C within 6 dB of schematic run 6} -body {
+    set value [run_value $run6 psrr_1k tt -40]
+    set psrr [hydsize::predict::psrr [dict get [predicted tt -40] p] $hydsize::predict::psrr_frequency]
+    if {abs($psrr - $value) > 6.0} {return "predicted [format %.2f $psrr] dB, simulated $value dB"}
+    return ok
+} -result ok
+
+test run6-no-value {a place the run does not hold fails} -body {
+    run_value $run6 noise_10k tt 28
+} -returnCodes error -result {schematic_run_6_values.csv holds 0 values of noise_10k at tt, 28 C}
+
+# A copy of the run with one line changed.
+proc altered {name from to} {
+    global run6 folder
+    set handle [open $run6 r]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} {error "[file tail $run6] has no line '$from'"}
+    set path [file join $folder $name.csv]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    return $path
+}
+
+test run6-garbled {a value that is not a number fails} -body {
+    set path [altered garbled "noise_10k,tt temp=27,0.83634," "noise_10k,tt temp=27,0.83 634,"]
+    run_value $path noise_10k tt 27
+} -returnCodes error -match glob -result {*'0.83 634' is not a finite number}
+
+test run6-twice {a place held twice fails} -body {
+    set line "noise_10k,tt temp=27,0.83634,uV/rtHz,schematic\n"
+    set path [altered twice $line $line$line]
+    run_value $path noise_10k tt 27
+} -returnCodes error -result {twice.csv holds 2 values of noise_10k at tt, 27 C}
+
+test run6-no-file {a missing values file fails} -body {
+    run_value [file join $folder none.csv] noise_10k tt 27
+} -returnCodes error -match glob -result {*none.csv: no values file}
+
 cleanupTests
