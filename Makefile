@@ -81,6 +81,7 @@ test: layout
 	tclsh tests/hydsize/all.tcl || status=1; \
 	tests/benches/run.sh || status=1; \
 	tests/benches/restart.sh || status=1; \
+	tests/benches/restart_test.sh || status=1; \
 	tests/probes/loop_gain.sh || status=1; \
 	tests/probes/margins.sh || status=1; \
 	signoff run signoff/bgr.toml || status=1; \

@@ -9,17 +9,22 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
 # CASES
 # case  bench[@corner]  figures that must be printed (name, or name=min:max)
-# The stability bands are set around run "stability cases 2026-12-23 40 us".
+# A row without figures means that the deck must print none. The live bands
+# are set around run "bench cases 2026-12-23 live bands", which printed
+# vref_mv 806.758, iq_ua 7.22984, drift_ppm 17.7909, vref at -40, 27 and
+# 100 C 805.903, 806.758 and 807.904 mV, line_mv_per_v 1.26886, psrr_1k_db
+# -58.0341, noise_10k_uv 0.910082 and settle_us 11.9882. The stability
+# bands are set around run "stability cases 2026-12-23 40 us".
 # At slow the supply sweep leaves the live branch at 10 of its 25 points, so
 # line@slow covers the points that are solved again.
 cases="
-live     op       vref_mv iq_ua
-live     tempco   drift_ppm vref_tmin_mv vref_27c_mv vref_tmax_mv
-live     line     line_mv_per_v
+live     op       vref_mv=806.5:807.0 iq_ua=7.15:7.3
+live     tempco   drift_ppm=17.3:18.3 vref_tmin_mv=805.6:806.2 vref_27c_mv=806.5:807.0 vref_tmax_mv=807.6:808.2
+live     line     line_mv_per_v=1.24:1.3
 live     line@slow line_mv_per_v=1.1:1.3
-live     psrr     psrr_1k_db
-live     noise    noise_10k_uv
-live     startup  settle_us
+live     psrr     psrr_1k_db=-58.3:-57.8
+live     noise    noise_10k_uv=0.89:0.93
+live     startup  settle_us=11.8:12.2
 dead     op
 dead     tempco
 dead     line
@@ -33,6 +38,19 @@ stuck    line
 stuck    psrr
 stuck    noise
 stuck    startup
+high     op
+high     tempco
+high     line
+high     psrr
+high     noise
+high     startup
+high     stability
+hot_low  tempco
+cold_high tempco
+cold_held tempco
+sag_low  line
+top_high line
+sag_held line
 late     startup  settle_us=124:125.2
 collapse startup
 ringdown startup  settle_us=59.04:61.04
