@@ -3,6 +3,27 @@ namespace eval hydsize::model {
     variable charge 1.602176634e-19
     variable kelvin 273.15
     variable vbg0 1.206   ;# silicon bandgap at 0 K, V
+
+    # VBE, emission, dVBE and unit values of the tech table in cached_tech, by
+    # every other input; another tech table empties them
+    variable cached_tech {}
+    foreach cache {vbes emissions units dvbes} {
+        variable $cache
+        array set $cache {}
+    }
+}
+
+# As in mos, the keys tell doubles apart only at the default tcl_precision.
+proc hydsize::model::use {tech} {
+    variable cached_tech
+    if {$::tcl_precision != 0} {error "the core lookups need tcl_precision 0, not $::tcl_precision"}
+    if {$tech eq $cached_tech} return
+    foreach cache {vbes emissions units dvbes} {
+        variable $cache
+        array unset $cache
+        array set $cache {}
+    }
+    set cached_tech $tech
 }
 
 proc hydsize::model::vt {kelvins} {
@@ -19,6 +40,17 @@ proc hydsize::model::kelvins {celsius} {
 # VBE of one npn13G2 at a collector current: linear in temperature between
 # characterised rows, linear in ln(current) between columns.
 proc hydsize::model::vbe {tech corner celsius current} {
+    variable cached_tech
+    variable vbes
+    if {$tech ne $cached_tech} {use $tech}
+    set call [list $corner $celsius $current]
+    if {![info exists vbes($call)]} {
+        set vbes($call) [vbe_at $tech $corner $celsius $current]
+    }
+    return $vbes($call)
+}
+
+proc hydsize::model::vbe_at {tech corner celsius current} {
     set logs [lmap i [dict get $tech currents] {expr {log($i)}}]
     lassign [hydsize::numbers::locate [dict get $tech temps] $celsius] row fraction
     set table [dict get $tech vbe,$corner]
@@ -30,6 +62,17 @@ proc hydsize::model::vbe {tech corner celsius current} {
 # Emission correction: the slope of VBE over ln(current) against VT, fitted
 # over the low-injection columns from 10 nA to 1 uA.
 proc hydsize::model::emission {tech corner celsius} {
+    variable cached_tech
+    variable emissions
+    if {$tech ne $cached_tech} {use $tech}
+    set call [list $corner $celsius]
+    if {![info exists emissions($call)]} {
+        set emissions($call) [emission_at $tech $corner $celsius]
+    }
+    return $emissions($call)
+}
+
+proc hydsize::model::emission_at {tech corner celsius} {
     set xs {}
     set ys {}
     foreach current [dict get $tech currents] {
@@ -47,7 +90,14 @@ proc hydsize::model::dvbe_ideal {kelvins n correction} {
 }
 
 proc hydsize::model::dvbe {tech corner celsius n} {
-    dvbe_ideal [kelvins $celsius] $n [emission $tech $corner $celsius]
+    variable cached_tech
+    variable dvbes
+    if {$tech ne $cached_tech} {use $tech}
+    set call [list $corner $celsius $n]
+    if {![info exists dvbes($call)]} {
+        set dvbes($call) [dvbe_ideal [kelvins $celsius] $n [emission $tech $corner $celsius]]
+    }
+    return $dvbes($call)
 }
 
 # Eq. 3.18 of the thesis, with the PTAT voltage given by the dVBE model.
@@ -57,6 +107,17 @@ proc hydsize::model::eq318 {vbg0 vbe0 eta delta kelvins dvbe0} {
 
 # One rppd unit of the characterised width and a length in um.
 proc hydsize::model::unit {tech corner celsius length} {
+    variable cached_tech
+    variable units
+    if {$tech ne $cached_tech} {use $tech}
+    set call [list $corner $celsius $length]
+    if {![info exists units($call)]} {
+        set units($call) [unit_at $tech $corner $celsius $length]
+    }
+    return $units($call)
+}
+
+proc hydsize::model::unit_at {tech corner celsius length} {
     set temps [dict get $tech temps]
     set perUm [hydsize::numbers::interpolate $temps [dict get $tech rppd,per_um,$corner] $celsius]
     set heads [hydsize::numbers::interpolate $temps [dict get $tech rppd,heads,$corner] $celsius]

@@ -71,8 +71,10 @@ proc hydsize::numbers::locate {axis x} {
     if {$x < [lindex $axis 0] - 1e-9 || $x > [lindex $axis $last] + 1e-9} {
         error "$x lies outside [lindex $axis 0] to [lindex $axis $last]"
     }
-    for {set i 0} {$i < $last - 1} {incr i} {
-        if {$x <= [lindex $axis [expr {$i + 1}]]} break
+    set i 0
+    foreach upper [lrange $axis 1 end-1] {
+        if {$x <= $upper} break
+        incr i
     }
     set x0 [lindex $axis $i]
     set x1 [lindex $axis [expr {$i + 1}]]

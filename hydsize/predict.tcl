@@ -7,6 +7,15 @@ namespace eval hydsize::predict {
     variable guess_vds 0.2          ;# first drain voltage of every device
     variable passes 3               ;# operating-point passes over the drain voltages
     variable mos_corners {tt ss ff sf fs}
+
+    # the MOS type of every device of typed_devices, a copy of block::devices
+    variable typed_devices {}
+    variable types {}
+
+    # operating points of the tech table in cached_tech, by every other input
+    variable cached_tech {}
+    variable points
+    array set points {}
 }
 
 # CORNERS
@@ -24,6 +33,25 @@ proc hydsize::predict::corner_of {corner} {
 
 # DEVICES
 proc hydsize::predict::device_type {name} {
+    variable typed_devices
+    variable types
+    if {$hydsize::block::devices ne $typed_devices} {
+        set types [dict create]
+        foreach {device symbol nets class} $hydsize::block::devices {
+            if {[dict exists $types $device]} continue
+            switch -- $symbol {
+                sg13_lv_pmos {dict set types $device pmos}
+                sg13_lv_nmos {dict set types $device nmos}
+                default {dict set types $device {}}
+            }
+        }
+        set typed_devices $hydsize::block::devices
+    }
+    if {[dict exists $types $name] && [dict get $types $name] ne {}} {return [dict get $types $name]}
+    device_type_of $name
+}
+
+proc hydsize::predict::device_type_of {name} {
     foreach {device symbol nets class} $hydsize::block::devices {
         if {$device ne $name} continue
         switch -- $symbol {
@@ -150,16 +178,17 @@ proc hydsize::predict::chain_bottom {tech sizes corner celsius chain current vdd
     # the tables end at a gate voltage of 1.2 V, so the top device at 1.32 V
     # is taken at 1.2 V, which underestimates the chain's current a little
     set top [lindex [dict get $tech mos,vgs] end]
+    set process [dict get $corner process]
     foreach name $chain {
         lassign [geometry $sizes $name] width length count
         set gateVoltage [expr {min($source, $top)}]
-        set full [hydsize::mos::current $tech pmos $width $length [dict get $corner process] $celsius $gateVoltage $source]
+        set full [hydsize::mos::current $tech pmos $width $length $process $celsius $gateVoltage $source]
         if {$full * $count < $current} {return -1}
         set low 0.0
         set high $source
         for {set step 0} {$step < 24} {incr step} {
             set vds [expr {($low + $high) / 2.0}]
-            set carried [expr {$count * [hydsize::mos::current $tech pmos $width $length [dict get $corner process] $celsius $gateVoltage $vds]}]
+            set carried [expr {$count * [hydsize::mos::current $tech pmos $width $length $process $celsius $gateVoltage $vds]}]
             if {$carried < $current} {set low $vds} else {set high $vds}
         }
         set source [expr {$source - $high}]
@@ -191,6 +220,23 @@ proc hydsize::predict::sense_current {tech sizes corner celsius vbe1} {
 # from the gate voltages of the characterised devices. The drain voltages
 # start at a guess and are refined over a few passes.
 proc hydsize::predict::point {tech sizes corner celsius} {
+    variable cached_tech
+    variable points
+    variable guess_vds
+    variable passes
+    if {$tech ne $cached_tech} {
+        array unset points
+        set cached_tech $tech
+    }
+    set call [list $sizes $corner $celsius $guess_vds $passes $hydsize::block::devices \
+        $hydsize::mos::vds_limit $hydsize::mos::step $hydsize::mos::tolerance]
+    if {![info exists points($call)]} {
+        set points($call) [point_at $tech $sizes $corner $celsius]
+    }
+    return $points($call)
+}
+
+proc hydsize::predict::point_at {tech sizes corner celsius} {
     variable guess_vds
     variable passes
     set vdd [dict get $corner vdd]
@@ -627,6 +673,7 @@ proc hydsize::predict::resistor_noise {kt ohms kf voltage units area} {
 }
 
 proc hydsize::predict::noise_total {terms} {
+    if {![llength $terms]} {error "no noise term to add up"}
     set sum 0.0
     foreach term $terms {set sum [expr {$sum + [dict get $term output]}]}
     expr {sqrt($sum)}

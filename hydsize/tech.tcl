@@ -78,14 +78,14 @@ proc hydsize::tech::check_mos {path tech} {
                     if {[llength $table] != $rows} {error "$path: tech($key) has [llength $table] rows, not $rows"}
                     foreach row $table {
                         if {[llength $row] != $columns} {error "$path: tech($key) has a row of [llength $row], not $columns"}
-                        foreach value $row {check_size $path $key $value}
+                        check_row $path $key $row
                     }
                     dict set expected $key 1
                     foreach key [list mos,sid,$suffix mos,cgg,$suffix] {
                         if {![dict exists $tech $key]} {error "$path: tech($key) is missing"}
                         set row [dict get $tech $key]
                         if {[llength $row] != $noiseColumns} {error "$path: tech($key) has [llength $row] values, not $noiseColumns"}
-                        foreach value $row {check_size $path $key $value}
+                        check_row $path $key $row
                         dict set expected $key 1
                     }
                 }
@@ -104,6 +104,16 @@ proc hydsize::tech::check_size {path key value} {
     check_number $path $key $value
     if {$value < 0 || ($value == 0 && ![string match rppd,kf,* $key] && ![string match cmim,perimeter,* $key])} {
         error "$path: tech($key) holds '$value', not a positive number"
+    }
+}
+
+# check_size on every value of a row. A finite positive number passes
+# check_size, so only the others are taken to it, for its message.
+proc hydsize::tech::check_row {path key row} {
+    foreach value $row {
+        if {!([string is double -strict $value] && $value > 0 && $value < Inf)} {
+            check_size $path $key $value
+        }
     }
 }
 

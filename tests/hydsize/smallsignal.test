@@ -141,7 +141,7 @@ test noise-total-missing {a term without an output fails} -body {
 
 test noise-total-none {no term at all fails rather than giving zero noise} -body {
     hydsize::predict::noise_total {}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {no noise term to add up}
 
 # GATE VOLTAGE AT THE DEVICE'S OWN DRAIN VOLTAGE
 # The tables of mos_small.tcl at -40 C: xn1 as two fingers of nmos 2/4 at
