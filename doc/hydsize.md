@@ -261,5 +261,18 @@ drift: largest |error| 9.208 ppm/C at fast_lv, 3 of 8 over the goal (|error| > 5
 Against the goals, vref is within 0.22% everywhere, the supply current within 3.3% and the noise within 2.1%. Three drift figures miss by more than 5 ppm/C.
 
 - **Drift** at fast (+6.0 ppm/C), fast_lv (+9.2) and fast_rhigh (+8.0), the three ff corners. The drift model is the core alone. On the schematic vref lies 0.3 mV below the core's own figure at -40 C and 1.2 to 1.8 mV below it at 100 C at these corners, so the falling tilt grows, and at fast_lv the output cascode works inside its knee at 100 C and 1.08 V (pending row project:review:output_knee).
-- **Supply rejection and line regulation** are pessimistic by up to 26 dB and 2.3 mV/V. They rest on the output device's gds less 0.6 of a core device's, at drain voltages of 0.14 to 0.21 V, inside the knee, where gds changes several-fold within 50 mV, and on how closely ao follows ax, which the model takes as exact.
+- **Supply rejection** is off by up to 26 dB, optimistic at 27 C (by 1.8 to 26.4 dB) and mostly pessimistic at -40 C (by up to 17.0 dB), and **line regulation** is pessimistic by up to 2.3 mV/V. They rest on the output device's gds less 0.6 of a core device's, at drain voltages of 0.14 to 0.21 V, inside the knee, where gds changes several-fold within 50 mV, and on how closely ao follows ax, which the model takes as exact.
 - **Start-up** after a 1 us ramp is predicted 12 to 20 us against 14 to 28 us simulated, short by up to 10 us. After release the simulated vref returns with a tail set by the cascode gate pc, which is not one of the three phases. After a 100 us ramp the block has mostly settled before the ramp ends.
+
+## Run time
+
+A designer reruns `predict` and `size` after every change, so both must stay cheap beside the simulations they stand in for. Most of their time goes into the MOS table lookups of the operating point: the bisections of the constant-gm pair and of the self-bias chain, and the gate voltages of every device over the drain-voltage passes. hydsize keeps every lookup, knot slope and operating point it has worked out, keyed by all of its inputs, for as long as the same tech table is asked for, and the spline slopes of each table row are planned once. The answers are the same doubles as before, bit for bit, as tests/hydsize/speed_cache.test checks against the lookups of commit 81481eb kept in tests/fixtures/lookups_81481eb.tcl. A whole `predict` holds about 400 MB of kept lookups.
+
+`doc/probes/hydsize_timing.sh` prints the wall time of a whole `bin/hydsize predict` and of a whole `bin/hydsize size`, each on one core. It is not a test.
+
+| Run | Commit | predict | size |
+|---|---|---|---|
+| "hydsize timing 2026-12-23 before" | 81481eb | 65.2 s | 14.5 s |
+| "hydsize timing 2026-12-23 after" | 5b7b150 | 5.05 to 5.72 s | 0.76 to 0.81 s |
+
+Both runs were made on this project's machine (AMD EPYC, 8 cores, one used). The printed output of `predict`, `predict --margins all`, `predict --noise tt,27` and `predict --noise slow,100` and the sizing written by `size` are byte for byte the same at both commits. predict is at its bound of 5 s and over it by up to 0.7 s in some runs. Of its time, about 2.2 s go into the self-bias chain's bisections (four series devices, each solved for its drain voltage, inside a bisection on the current) and 1.3 s into the constant-gm pair, at some 10 us a lookup. Cutting them further means fewer bisection steps or a coarser solution, which changes the computed values.
