@@ -26,6 +26,15 @@ proc hydsize::model::use {tech} {
     set cached_tech $tech
 }
 
+# The value of a command for one tech table and call, worked out once.
+proc hydsize::model::kept {tech cache call command} {
+    variable cached_tech
+    if {$tech ne $cached_tech} {use $tech}
+    upvar #0 ::hydsize::model::$cache values
+    if {![info exists values($call)]} {set values($call) [{*}$command]}
+    return $values($call)
+}
+
 proc hydsize::model::vt {kelvins} {
     variable boltzmann
     variable charge
@@ -40,14 +49,7 @@ proc hydsize::model::kelvins {celsius} {
 # VBE of one npn13G2 at a collector current: linear in temperature between
 # characterised rows, linear in ln(current) between columns.
 proc hydsize::model::vbe {tech corner celsius current} {
-    variable cached_tech
-    variable vbes
-    if {$tech ne $cached_tech} {use $tech}
-    set call [list $corner $celsius $current]
-    if {![info exists vbes($call)]} {
-        set vbes($call) [vbe_at $tech $corner $celsius $current]
-    }
-    return $vbes($call)
+    kept $tech vbes [list $corner $celsius $current] [list vbe_at $tech $corner $celsius $current]
 }
 
 proc hydsize::model::vbe_at {tech corner celsius current} {
@@ -62,14 +64,7 @@ proc hydsize::model::vbe_at {tech corner celsius current} {
 # Emission correction: the slope of VBE over ln(current) against VT, fitted
 # over the low-injection columns from 10 nA to 1 uA.
 proc hydsize::model::emission {tech corner celsius} {
-    variable cached_tech
-    variable emissions
-    if {$tech ne $cached_tech} {use $tech}
-    set call [list $corner $celsius]
-    if {![info exists emissions($call)]} {
-        set emissions($call) [emission_at $tech $corner $celsius]
-    }
-    return $emissions($call)
+    kept $tech emissions [list $corner $celsius] [list emission_at $tech $corner $celsius]
 }
 
 proc hydsize::model::emission_at {tech corner celsius} {
@@ -90,14 +85,11 @@ proc hydsize::model::dvbe_ideal {kelvins n correction} {
 }
 
 proc hydsize::model::dvbe {tech corner celsius n} {
-    variable cached_tech
-    variable dvbes
-    if {$tech ne $cached_tech} {use $tech}
-    set call [list $corner $celsius $n]
-    if {![info exists dvbes($call)]} {
-        set dvbes($call) [dvbe_ideal [kelvins $celsius] $n [emission $tech $corner $celsius]]
-    }
-    return $dvbes($call)
+    kept $tech dvbes [list $corner $celsius $n] [list dvbe_at $tech $corner $celsius $n]
+}
+
+proc hydsize::model::dvbe_at {tech corner celsius n} {
+    dvbe_ideal [kelvins $celsius] $n [emission $tech $corner $celsius]
 }
 
 # Eq. 3.18 of the thesis, with the PTAT voltage given by the dVBE model.
@@ -107,14 +99,7 @@ proc hydsize::model::eq318 {vbg0 vbe0 eta delta kelvins dvbe0} {
 
 # One rppd unit of the characterised width and a length in um.
 proc hydsize::model::unit {tech corner celsius length} {
-    variable cached_tech
-    variable units
-    if {$tech ne $cached_tech} {use $tech}
-    set call [list $corner $celsius $length]
-    if {![info exists units($call)]} {
-        set units($call) [unit_at $tech $corner $celsius $length]
-    }
-    return $units($call)
+    kept $tech units [list $corner $celsius $length] [list unit_at $tech $corner $celsius $length]
 }
 
 proc hydsize::model::unit_at {tech corner celsius length} {
