@@ -506,8 +506,9 @@ proc hydsize::mos::point_at {tech type width length corner celsius id vds} {
     dict create vgs $gate gm $gm gds $gds vdsat [expr {2.0 * $id / $gm}] sid $sid cgg $cgg
 }
 
-# S_id and cgg at one characterised temperature, as log_cubic and cubic
-# give them, with the knot slopes of both rows taken once for each table.
+# S_id and cgg at one characterised temperature: the cubic in log S_id, or
+# on a knot the stored value, and the cubic in cgg, with the knot slopes of
+# both rows taken once for each table.
 proc hydsize::mos::noise_at {tech key celsius gate} {
     variable cached_tech
     variable noise_rows

@@ -273,6 +273,13 @@ A designer reruns `predict` and `size` after every change, so both must stay che
 | Run | Commit | predict | size |
 |---|---|---|---|
 | "hydsize timing 2026-12-23 before" | 81481eb | 65.2 s | 14.5 s |
-| "hydsize timing 2026-12-23 after" | 5b7b150 | 5.05 to 5.72 s | 0.76 to 0.81 s |
+| "hydsize timing 2026-12-23 after", seven runs | e290d27 | 5.12 to 6.77 s | 0.95 to 1.07 s |
+| the same session, one run | 81481eb | 88.4 s | 17.3 s |
+| "hydsize callgrind 2026-12-23", instructions | 81481eb | 592.6 G | 142.6 G |
+| "hydsize callgrind 2026-12-23", instructions | e290d27 | 36.5 G | 7.8 G |
 
-Both runs were made on this project's machine (AMD EPYC, 8 cores, one used). The printed output of `predict`, `predict --margins all`, `predict --noise tt,27` and `predict --noise slow,100` and the sizing written by `size` are byte for byte the same at both commits. predict is at its bound of 5 s and over it by up to 0.7 s in some runs. Of its time, about 2.2 s go into the self-bias chain's bisections (four series devices, each solved for its drain voltage, inside a bisection on the current) and 1.3 s into the constant-gm pair, at some 10 us a lookup. Cutting them further means fewer bisection steps or a coarser solution, which changes the computed values.
+All runs were made on this project's machine (AMD EPYC, 8 cores, one used). e290d27 holds the caches and the other changes made since 81481eb, none of which moves a printed figure. The printed output of `predict`, `predict --margins all`, `predict --noise tt,27` and `predict --noise slow,100` and the sizing written by `size` are byte for byte the same at both commits. A full-precision dump of the 26,544 doubles of every figure, operating point, small-signal model and noise term of the whole table was compared once between the two commits and was identical; that comparison is not a committed test.
+
+The machine's speed drifts by a third over a day (81481eb took 65.2 s in the before run and 88.4 s in the session of the after run), so the instruction counts of callgrind, which do not drift, are given too. predict runs 16.2 times and size 18.2 times fewer instructions than at 81481eb, which at the speed of the before run is about 4.0 s and 0.8 s. On the wall clock of the after session predict stays over its bound of 5 s.
+
+What is left of predict is interpreter time over some 570,000 table evaluations, most of them different lookups. In the after session, with clock counters on the procedures, the bisections of find_gate took 2.1 s, the self-bias chain 1.5 s, and gm, gds and the noise rows of each point most of the rest. At 27 and 100 C the temperature bracket ends on the characterised temperature with a fraction of 1, so every lookup there reads two tables, as it did before. Reading the upper table alone, as exp(log id), runs 21% fewer instructions and gives the same 26,544 doubles on this table, but only because log id of the two tables never lies a factor of 2 apart, and it drops the check that the lower table gives a positive current, so it was not taken. Fewer bisection steps or a coarser solution would change the computed values.
