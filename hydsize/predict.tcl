@@ -675,7 +675,16 @@ proc hydsize::predict::resistor_noise {kt ohms kf voltage units area} {
 proc hydsize::predict::noise_total {terms} {
     if {![llength $terms]} {error "no noise term to add up"}
     set sum 0.0
-    foreach term $terms {set sum [expr {$sum + [dict get $term output]}]}
+    set index 0
+    foreach term $terms {
+        incr index
+        if {![dict exists $term output]} {error "noise term $index has no output"}
+        set output [dict get $term output]
+        if {![hydsize::numbers::finite $output] || $output < 0} {
+            error "noise term $index has an output of '$output', not a finite density of zero or more"
+        }
+        set sum [expr {$sum + $output}]
+    }
     expr {sqrt($sum)}
 }
 

@@ -133,11 +133,16 @@ test noise-total-order {the total does not depend on the order of the terms} -bo
 
 test noise-total-garbled {a term whose output is not a number fails} -body {
     hydsize::predict::noise_total [list [dict create name a output 9.0] [dict create name b output n/a]]
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {noise term 2 has an output of 'n/a', not a finite density of zero or more}
+
+test noise-total-negative {a negative output fails, in either place} -body {
+    list [catch {hydsize::predict::noise_total [list [dict create output -1.0] [dict create output 16.0]]} first] $first \
+        [catch {hydsize::predict::noise_total [list [dict create output 16.0] [dict create output -1.0]]} second] $second
+} -result {1 {noise term 1 has an output of '-1.0', not a finite density of zero or more} 1 {noise term 2 has an output of '-1.0', not a finite density of zero or more}}
 
 test noise-total-missing {a term without an output fails} -body {
     hydsize::predict::noise_total [list [dict create name a output 9.0] [dict create name b]]
-} -returnCodes error -match glob -result {*output*}
+} -returnCodes error -result {noise term 2 has no output}
 
 test noise-total-none {no term at all fails rather than giving zero noise} -body {
     hydsize::predict::noise_total {}

@@ -121,6 +121,7 @@ test cached-scan {a scan cut short by one current serves the next, in both order
 test cached-refusals {a refused lookup is refused again, with the plain message} -body {
     forget
     set messages {}
+    set answered 0
     foreach call {
         {current $tech nmos 2 4 tt -40 abc 0.2}
         {current $tech nmos 2 4 tt -40 0.4001 0.2}
@@ -131,7 +132,7 @@ test cached-refusals {a refused lookup is refused again, with the plain message}
         {point $tech pmos 8 17 tt 27 1e-7 0.2}
     } {
         foreach namespace {hydsize::mos plain hydsize::mos} {
-            catch {eval ${namespace}::$call} message
+            if {![catch {eval ${namespace}::$call} message]} {incr answered}
             lappend messages $message
         }
     }
@@ -139,8 +140,8 @@ test cached-refusals {a refused lookup is refused again, with the plain message}
     foreach {cached plain again} $messages {
         if {$cached ne $plain || $again ne $plain} {lappend off [list $cached $plain $again]}
     }
-    list [llength $messages] $off
-} -result {21 {}}
+    list [llength $messages] $answered $off
+} -result {21 0 {}}
 
 test cached-refusal-then-answer {a device that was refused at one drain voltage is answered at the next} -body {
     forget
