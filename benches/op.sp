@@ -8,12 +8,12 @@ bgr operating point
 .nodeset v(xdut.vy)=0.6574
 .nodeset v(xdut.pg)={vdd-0.47}
 .nodeset v(xdut.pc)={vdd-0.52}
-.nodeset v(xdut.ax)={vdd-0.17}
-.nodeset v(xdut.ay)={vdd-0.17}
-.nodeset v(xdut.ao)={vdd-0.18}
+.nodeset v(xdut.xmirror.ax)={vdd-0.17}
+.nodeset v(xdut.xmirror.ay)={vdd-0.17}
+.nodeset v(xdut.xmirror.ao)={vdd-0.18}
 .nodeset v(xdut.g)={vdd-0.53}
-.nodeset v(xdut.ok)={vdd-0}
-.nodeset v(xdut.ctrl1)=0
+.nodeset v(xdut.xstart.ok)={vdd-0}
+.nodeset v(xdut.xstart.ctrl1)=0
 .nodeset v(xdut.ctrl2)=0
 * END PARAMETERS
 

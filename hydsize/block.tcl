@@ -122,12 +122,170 @@ namespace eval hydsize::block {
     variable cea {44 44}           ;# C_EA, um; 44 x 44 um is about 2.9 pF
     variable comp {16 16}          ;# output cascode gate to vdd, about 0.4 pF
 
+    # CELLS
+    # cell, instance in bgr, ports in order, devices. The layout scripts are
+    # drawn to these ports, so their order must not change. A device in no
+    # cell stands at the top of bgr.
+    variable ports {vdd vss vref}
+
+    # Order of the instances at the top of bgr. It sets the node order of the
+    # netlist, and two transients stop on "Timestep too small" at Q1 in some
+    # orders: the start-up at fast, -40 C with a 1 us ramp when the capacitors
+    # follow the cells (run "spec split 2026-12-23 capacitors last", and the
+    # flat netlist with its lines in that order), and tests/benches/restart.sh
+    # at tt when they come first or between xea and xbias. This order got
+    # both through (run "spec split 2026-12-23 bias first").
+    variable top {xq xr xbias xstart xmirror xea xcea xccg}
+    variable cells {
+        bgr_mirror xmirror {vdd pg pc g vx vy vref vss} {
+            xm1 xm2 xm3 xm3b xc1 xc2 xc3 xb xn1c xn1 xn2c xn2 xl xlc xpc xpcs xpcn xnpc
+        }
+        bgr_ea xea {vdd vx vy pg pc ctrl2 nbias vss} {
+            xa1 xa2 xat xa3 xa4 xa5 xa5c xa6 xa6c xa7c xa7 xa8 xa8c xboost xbt
+        }
+        bgr_bias xbias {vdd nbias pbias vss} {
+            xbp1 xbp2 xbn1 xbn2 xrb
+        }
+        bgr_start xstart {vdd vy nbias pbias pg ctrl2 vss} {
+            xrs1 xrs2 xrs3 xrs4 xsn xsp xself1 xself2 xclamp1 xsu1 xsu1k xqs xre
+            xsd xsm xsr xself3 xclamp2 xclamp2b xsu2 xcl xsu2b xsk
+        }
+    }
+
     # NODESET VALUES BELOW VDD
     # Drops from vdd in the block's simulated operating point at tt and
     # 27 C. The MOS tables in predict.tcl could give them too, but they hold
     # no body effect, and a nodeset only has to land near the live point.
-    # The core nodes and vref are predicted.
-    variable below_vdd {pg 0.47 pc 0.52 ax 0.17 ay 0.17 ao 0.18 g 0.53 ok 0}
+    # The core nodes and vref are predicted. A net inside a cell is named by
+    # its instance, as ngspice names the node (xmirror.ax).
+    variable below_vdd {pg 0.47 pc 0.52 xmirror.ax 0.17 xmirror.ay 0.17 xmirror.ao 0.18 g 0.53 xstart.ok 0}
+}
+
+# PARTITION
+proc hydsize::block::cell_names {} {
+    variable cells
+    set names {}
+    foreach {cell instance ports devices} $cells {lappend names $cell}
+    return $names
+}
+
+proc hydsize::block::cell_ports {cell} {
+    variable cells
+    variable ports
+    if {$cell eq "bgr"} {return $ports}
+    foreach {name instance cellPorts devices} $cells {
+        if {$name eq $cell} {return $cellPorts}
+    }
+    error "the block has no cell $cell"
+}
+
+# Rows of the device table that a cell holds, in the table's order, and for
+# bgr its own devices and one instance a cell, in the order of top.
+proc hydsize::block::members {cell} {
+    variable cells
+    variable devices
+    variable top
+    set owner [partition]
+    if {$cell ne "bgr" && $cell ni [cell_names]} {error "the block has no cell $cell"}
+
+    set rows {}
+    set placed [dict create]
+    foreach {name symbol nets class} $devices {
+        set home [expr {[dict exists $owner $name] ? [dict get $owner $name] : "bgr"}]
+        if {$home ne $cell} continue
+        lappend rows $name $symbol $nets $class
+        dict set placed $name [list $name $symbol $nets $class]
+    }
+    if {$cell ne "bgr"} {return $rows}
+
+    foreach {name instance ports names} $cells {dict set placed $instance [list $instance $name $ports cell]}
+    set rows {}
+    foreach name $top {lappend rows {*}[dict get $placed $name]}
+    return $rows
+}
+
+# Every device in at most one cell, and no net that a cell keeps inside
+# reaches a device outside it.
+proc hydsize::block::partition {} {
+    variable cells
+    variable devices
+    variable top
+    set table [dict create]
+    foreach {name symbol nets class} $devices {dict set table $name $nets}
+    set owner [dict create]
+    set instances {}
+    foreach {cell instance ports names} $cells {
+        if {$instance in $instances || [dict exists $table $instance]} {
+            error "cell $cell: instance name $instance is taken"
+        }
+        lappend instances $instance
+        if {[llength [lsort -unique $ports]] != [llength $ports]} {error "cell $cell names a port twice"}
+        foreach device $names {
+            if {![dict exists $table $device]} {error "cell $cell holds $device, which the device table lacks"}
+            if {[dict exists $owner $device]} {
+                error "$device is in [dict get $owner $device] and in $cell"
+            }
+            dict set owner $device $cell
+        }
+    }
+    set standing {}
+    foreach {name symbol nets class} $devices {
+        if {![dict exists $owner $name]} {lappend standing $name}
+    }
+    lappend standing {*}$instances
+    if {[lsort $top] ne [lsort $standing]} {
+        error "the order of bgr lists '$top', not every one of '$standing' once"
+    }
+
+    foreach {cell instance ports names} $cells {
+        set inside {}
+        foreach device $names {lappend inside {*}[dict get $table $device]}
+        foreach port $ports {
+            if {$port ni $inside} {error "cell $cell: port $port joins no device of the cell"}
+        }
+        dict for {device nets} $table {
+            if {$device in $names} continue
+            foreach net $nets {
+                if {$net in $inside && $net ni $ports} {
+                    error "cell $cell: net $net is not a port, but $device outside the cell joins it"
+                }
+            }
+        }
+    }
+    return $owner
+}
+
+# A net of the block as a bench names it below the instance of bgr: a net
+# at the top of bgr by its name, a net inside a cell as instance.net.
+proc hydsize::block::node {path} {
+    variable cells
+    variable devices
+    variable ports
+    partition
+    set top $ports
+    foreach {name symbol nets class} [members bgr] {lappend top {*}$nets}
+    set parts [split $path .]
+    if {[llength $parts] == 1} {
+        if {$path in $top} {return $path}
+        foreach {cell instance cellPorts names} $cells {
+            foreach {name symbol nets class} [members $cell] {
+                if {$path in $nets} {error "net $path lies inside $cell, so it is $instance.$path"}
+            }
+        }
+        error "the block has no net $path"
+    }
+    if {[llength $parts] == 2} {
+        lassign $parts instance net
+        foreach {cell name cellPorts names} $cells {
+            if {$name ne $instance} continue
+            if {$net in $cellPorts} {error "net $net is a port of $cell, so it is $net, not $path"}
+            foreach {device symbol nets class} [members $cell] {
+                if {$net in $nets} {return $path}
+            }
+            error "$cell has no net $net"
+        }
+    }
+    error "the block has no net $path"
 }
 
 proc hydsize::block::kt_q {celsius} {

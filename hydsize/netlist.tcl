@@ -3,6 +3,10 @@ namespace eval hydsize::netlist {
     variable scales {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
 }
 
+proc hydsize::netlist::known {} {
+    concat bgr bgr_q bgr_r [hydsize::block::cell_names]
+}
+
 # Devices the sizing puts in a cell.
 proc hydsize::netlist::expected {cell sizingPath} {
     if {![file readable $sizingPath]} {error "$sizingPath: no sizing file"}
@@ -19,7 +23,7 @@ proc hydsize::netlist::expected {cell sizingPath} {
             return $count
         }
     }
-    error "cell $cell is not one the netlist check knows (known: bgr_q bgr_r)"
+    error "cell $cell is not one the netlist check knows (known: [known])"
 }
 
 proc hydsize::netlist::q_side {sizing sizingPath} {
@@ -107,13 +111,16 @@ proc hydsize::netlist::instances {cell sizing sizingPath} {
                 }
             }
         }
-        bgr {
+        default {
+            if {$cell ne "bgr" && $cell ni [hydsize::block::cell_names]} {
+                error "cell $cell is not one the netlist check knows (known: [known])"
+            }
             foreach key {mos rb_units re_units} {
                 if {![dict exists $sizing $key]} {error "$sizingPath: sizing($key) is missing"}
             }
             set mos [dict get $sizing mos]
             set unit [unit $sizing $sizingPath]
-            foreach {name symbol nets class} $hydsize::block::devices {
+            foreach {name symbol nets class} [hydsize::block::members $cell] {
                 set id [hydsize::write::instance $name $symbol]
                 switch -- $symbol {
                     sg13_lv_pmos - sg13_lv_nmos {
@@ -135,9 +142,6 @@ proc hydsize::netlist::instances {cell sizing sizingPath} {
                         dict set result X$id [list $nets $symbol \
                             [list w [expr {$width * 1e-6}] l [expr {$length * 1e-6}] m 1]]
                     }
-                    bgr_q - bgr_r {
-                        dict set result $id [list $nets $symbol {}]
-                    }
                     rppd {
                         set key [string range $name 1 end]_units
                         set count [dict get $sizing $key]
@@ -152,10 +156,12 @@ proc hydsize::netlist::instances {cell sizing sizingPath} {
                             dict set result X${id}_$index [list [list $top $bottom vss] rppd $unit]
                         }
                     }
+                    default {
+                        dict set result $id [list $nets $symbol {}]
+                    }
                 }
             }
         }
-        default {error "cell $cell is not one the netlist check knows (known: bgr bgr_q bgr_r)"}
     }
     return $result
 }
@@ -171,8 +177,8 @@ proc hydsize::netlist::ports {cell sizing} {
             if {[dict exists $sizing tap] && [dict get $sizing tap] != 1} {return {vx vy vq2 vo vtx vty vss}}
             return {vx vy vq2 vo vss}
         }
-        bgr {return {vdd vss vref}}
     }
+    return [hydsize::block::cell_ports $cell]
 }
 
 # A SPICE number with its scale letter, in SI units.
@@ -252,8 +258,9 @@ proc hydsize::netlist::check_ports {path number cell words sizing} {
 proc hydsize::netlist::check {cell path sizingPath} {
     variable models
     if {$cell eq "bgr"} {return [check_block $path $sizingPath]}
+    if {$cell in [hydsize::block::cell_names]} {return [check_cell $cell $path $sizingPath]}
     if {![dict exists $models $cell]} {
-        error "cell $cell is not one the netlist check knows (known: [dict keys $models])"
+        error "cell $cell is not one the netlist check knows (known: [known])"
     }
     set model [dict get $models $cell]
     if {![file readable $path]} {error "$path: no netlist"}
@@ -339,20 +346,78 @@ proc hydsize::netlist::check {cell path sizingPath} {
     return [dict create $model $count]
 }
 
-# Device count of the whole block by model, from the sizing and the block's
-# device table. Its own cells stand as one instance each.
-proc hydsize::netlist::block_expected {sizingPath} {
+# NETLISTS OF THE BLOCK
+proc hydsize::netlist::read_sizing {sizingPath} {
     if {![file readable $sizingPath]} {error "$sizingPath: no sizing file"}
-    set sizing [hydsize::read_array $sizingPath sizing]
-    foreach key {mos rb_units re_units} {
-        if {![dict exists $sizing $key]} {error "$sizingPath: sizing($key) is missing"}
+    hydsize::read_array $sizingPath sizing
+}
+
+proc hydsize::netlist::read_lines {path} {
+    if {![file readable $path]} {error "$path: no netlist"}
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    return $lines
+}
+
+# Every .subckt of a netlist: name -> {line number, words of the .subckt
+# line, device lines as {number words}}, a continuation joined to its line.
+# A cell that is not in names, a line outside every .subckt and a symbol
+# that xschem did not find all fail.
+proc hydsize::netlist::subcircuits {path lines names} {
+    set result [dict create]
+    set inside {}
+    set devices {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {[string match {*IS MISSING*} $text]} {
+            set what [regsub -all {\s+} [string trim $text { *!}] { }]
+            error "$path line $number: xschem found no symbol ($what)"
+        }
+        if {$text eq {} || [string index $text 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $text]
+        set keyword [string tolower [lindex $words 0]]
+        if {[string index $text 0] eq "+"} {
+            if {$inside eq {} || ![llength $devices]} {error "$path line $number: '$text' continues no device line"}
+            lset devices end 1 [concat [lindex $devices end 1] [regexp -all -inline {\S+} [string range $text 1 end]]]
+            continue
+        }
+        if {$keyword eq ".subckt"} {
+            if {$inside ne {}} {error "$path line $number: .subckt inside .subckt $inside"}
+            set inside [lindex $words 1]
+            if {$inside ni $names} {error "$path line $number: an unknown cell $inside"}
+            if {[dict exists $result $inside]} {error "$path line $number: a second .subckt $inside"}
+            dict set result $inside [list $number $words]
+            set devices {}
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            if {$inside eq {}} {error "$path line $number: .ends outside every .subckt"}
+            dict lappend result $inside $devices
+            set inside {}
+            continue
+        }
+        if {$keyword in {.end .global}} continue
+        if {$inside eq {}} {error "$path line $number: '$text' stands outside every .subckt"}
+        lappend devices [list $number $words]
     }
+    if {$inside ne {}} {error "$path: .subckt $inside has no .ends"}
+    return $result
+}
+
+# Device count of a cell of the block by model, from the sizing and the
+# block's device table. A cell instance counts as one of its cell.
+proc hydsize::netlist::block_counts {cell sizing sizingPath} {
     set expected [dict create]
-    foreach {name symbol nets class} $hydsize::block::devices {
+    foreach {name symbol nets class} [hydsize::block::members $cell] {
         if {$symbol eq "rppd"} {
-            set units [dict get $sizing [string range $name 1 end]_units]
+            set key [string range $name 1 end]_units
+            if {![dict exists $sizing $key]} {error "$sizingPath: sizing($key) is missing"}
+            set units [dict get $sizing $key]
             if {![string is entier -strict $units] || $units < 1} {
-                error "$sizingPath: sizing([string range $name 1 end]_units) is '$units', not a positive whole number"
+                error "$sizingPath: sizing($key) is '$units', not a positive whole number"
             }
             dict incr expected rppd $units
         } else {
@@ -362,44 +427,14 @@ proc hydsize::netlist::block_expected {sizingPath} {
     return $expected
 }
 
-# The block's netlist: device counts by model, then every instance of bgr
-# and of the core cells that it carries.
-proc hydsize::netlist::check_block {path sizingPath} {
-    set expected [block_expected $sizingPath]
-    set sizing [hydsize::read_array $sizingPath sizing]
-    if {![file readable $path]} {error "$path: no netlist"}
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-
+# One cell of the block or bgr itself: device counts by model, then its
+# ports and every instance's nets and geometry.
+proc hydsize::netlist::check_members {path cell entry sizing sizingPath} {
+    lassign $entry first header devices
+    set expected [block_counts $cell $sizing $sizingPath]
     set found [dict create]
-    set inside {}
-    set seen {}
-    set devices [dict create]
-    set headers [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set text [string trim $line]
-        if {[string match {*IS MISSING*} $text]} {error "$path line $number: xschem found no symbol"}
-        if {$text eq {} || [string index $text 0] in {* +}} continue
-        set words [regexp -all -inline {\S+} $text]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            if {$inside ne {}} {error "$path line $number: .subckt inside .subckt $inside"}
-            set inside [lindex $words 1]
-            if {$inside ni {bgr bgr_q bgr_r}} {error "$path line $number: an unknown cell $inside"}
-            if {$inside in $seen} {error "$path line $number: a second .subckt $inside"}
-            lappend seen $inside
-            dict set headers $inside [list $number $words]
-            dict set devices $inside {}
-            continue
-        }
-        if {$keyword eq ".ends"} {set inside {}; continue}
-        if {$keyword in {.end .global}} continue
-        if {$inside eq {}} {error "$path line $number: '$text' stands outside every .subckt"}
-        dict lappend devices $inside [list $number $words]
-        if {$inside ne "bgr"} continue
+    foreach device $devices {
+        lassign $device number words
         if {![string match -nocase x* [lindex $words 0]]} {
             error "$path line $number: [lindex $words 0] is not an instance of a kit device or a cell"
         }
@@ -407,22 +442,46 @@ proc hydsize::netlist::check_block {path sizingPath} {
         foreach word [lrange $words 2 end] {
             if {[string first = $word] < 0} {set model $word}
         }
-        if {![dict exists $expected $model]} {error "$path line $number: '$model' has no place in bgr"}
+        if {$model eq {}} {error "$path line $number: '[join $words]' names no model"}
+        if {![dict exists $expected $model]} {error "$path line $number: '$model' has no place in $cell"}
         dict incr found $model
     }
-    if {$inside ne {}} {error "$path: .subckt $inside has no .ends"}
-    if {"bgr" ni $seen} {error "$path: no .subckt bgr"}
     dict for {model count} $expected {
         set have [expr {[dict exists $found $model] ? [dict get $found $model] : 0}]
-        if {$have != $count} {error "$path: .subckt bgr holds $have $model, $sizingPath asks for $count"}
+        if {$have != $count} {error "$path: .subckt $cell holds $have $model, $sizingPath asks for $count"}
+    }
+    check_ports $path $first $cell $header $sizing
+    match $path $cell $devices [instances $cell $sizing $sizingPath]
+    return $found
+}
+
+# A netlist of one cell of the block, as xschem writes it from the cell's
+# own schematic.
+proc hydsize::netlist::check_cell {cell path sizingPath} {
+    set sizing [read_sizing $sizingPath]
+    set cells [subcircuits $path [read_lines $path] [list $cell]]
+    if {![dict exists $cells $cell]} {error "$path: no .subckt $cell"}
+    check_members $path $cell [dict get $cells $cell] $sizing $sizingPath
+}
+
+# The block's netlist: bgr and every cell below it, bgr_q and bgr_r by
+# their instances. The counts returned are those of bgr and its cells.
+proc hydsize::netlist::check_block {path sizingPath} {
+    set sizing [read_sizing $sizingPath]
+    set cells [subcircuits $path [read_lines $path] [known]]
+    foreach cell [known] {
+        if {![dict exists $cells $cell]} {error "$path: no .subckt $cell"}
+    }
+    set total [dict create]
+    foreach cell [concat bgr [hydsize::block::cell_names]] {
+        dict for {model count} [check_members $path $cell [dict get $cells $cell] $sizing $sizingPath] {
+            dict incr total $model $count
+        }
     }
     foreach cell {bgr_q bgr_r} {
-        if {$cell ni $seen} {error "$path: no .subckt $cell"}
-    }
-    foreach cell {bgr bgr_q bgr_r} {
-        lassign [dict get $headers $cell] number words
+        lassign [dict get $cells $cell] number words devices
         check_ports $path $number $cell $words $sizing
-        match $path $cell [dict get $devices $cell] [instances $cell $sizing $sizingPath]
+        match $path $cell $devices [instances $cell $sizing $sizingPath]
     }
-    return $found
+    return $total
 }

@@ -146,7 +146,15 @@ proc hydsize::write::cells {sizingPath folder} {
     bgr_r $sizing [file join $folder bgr_r.sch]
     symbol [file join $folder bgr_q.sym] {vy vq2 vss}
     symbol [file join $folder bgr_r.sym] {vx vy vq2 vo vss}
-    bgr $sizing [file join $folder bgr.sch]
+    foreach cell [hydsize::block::cell_names] {
+        block_cell $sizing $cell [file join $folder $cell.sch]
+        symbol [file join $folder $cell.sym] [hydsize::block::cell_ports $cell]
+    }
+    block_cell $sizing bgr [file join $folder bgr.sch]
+}
+
+proc hydsize::write::own {symbol} {
+    expr {$symbol in [concat bgr_q bgr_r [hydsize::block::cell_names]]}
 }
 
 # A symbol for one of our own cells, its pins down the left side.
@@ -177,11 +185,20 @@ proc hydsize::write::pin_offsets {symbol} {
         bgr_q        {return {{-60 0} {-60 20} {-60 40}}}
         bgr_r        {return {{-60 0} {-60 20} {-60 40} {-60 60} {-60 80}}}
     }
+    if {$symbol in [hydsize::block::cell_names]} {
+        set offsets {}
+        set y 0
+        foreach port [hydsize::block::cell_ports $symbol] {
+            lappend offsets [list -60 $y]
+            incr y 20
+        }
+        return $offsets
+    }
     error "no pin positions for symbol $symbol"
 }
 
 proc hydsize::write::place {x y symbol nets attributes} {
-    set path [expr {$symbol in {bgr_q bgr_r} ? "$symbol.sym" : "sg13g2_pr/$symbol.sym"}]
+    set path [expr {[own $symbol] ? "$symbol.sym" : "sg13g2_pr/$symbol.sym"}]
     set lines [list "C {$path} $x $y 0 0 {$attributes}"]
     foreach offset [pin_offsets $symbol] net $nets {
         if {$net eq ""} {error "instance at $x $y has fewer nets than $symbol has pins"}
@@ -194,7 +211,7 @@ proc hydsize::write::place {x y symbol nets attributes} {
 # Name of a device of the block in the schematic. The kit's symbols add the
 # prefix X in the netlist, and a chain of rppd units adds _1, _2 and so on.
 proc hydsize::write::instance {name symbol} {
-    if {$symbol in {bgr_q bgr_r}} {return $name}
+    if {[own $symbol]} {return $name}
     set letters {sg13_lv_pmos M sg13_lv_nmos M npn13G2 Q cap_cmim C rppd R}
     if {![dict exists $letters $symbol]} {error "the block holds an unknown symbol $symbol"}
     set id [string toupper [string range $name 1 end]]
@@ -203,9 +220,9 @@ proc hydsize::write::instance {name symbol} {
     return $id
 }
 
-# The whole block: core cells, mirror, amplifier, bias and start-up, every
-# device size from the sizing file.
-proc hydsize::write::bgr {sizing path} {
+# One cell of the block, or bgr itself with the core cells, the other cells
+# and the two capacitors. Every device size comes from the sizing file.
+proc hydsize::write::block_cell {sizing cell path} {
     variable labels 0
     foreach key {mos rb_units re_units cea unit_w unit_l} {
         if {![dict exists $sizing $key]} {error "sizing($key) is missing; run 'hydsize size' again"}
@@ -213,10 +230,10 @@ proc hydsize::write::bgr {sizing path} {
     set mos [dict get $sizing mos]
     set w [format %.4ge-6 [dict get $sizing unit_w]]
     set l [format %.4ge-6 [dict get $sizing unit_l]]
-    set lines [ports {vdd vss vref}]
+    set lines [ports [hydsize::block::cell_ports $cell]]
     set column 0
     set row 0
-    foreach {name symbol nets class} $hydsize::block::devices {
+    foreach {name symbol nets class} [hydsize::block::members $cell] {
         set x [expr {200 + 160 * $column}]
         set y [expr {200 * $row}]
         if {[incr column] == 12} {set column 0; incr row}
@@ -241,9 +258,6 @@ proc hydsize::write::bgr {sizing path} {
                 lappend lines {*}[place $x $y $symbol $nets \
                     "name=$id model=cap_cmim w=${width}e-6 l=${length}e-6 m=1 spiceprefix=X"]
             }
-            bgr_q - bgr_r {
-                lappend lines {*}[place $x $y $symbol $nets "name=$name"]
-            }
             rppd {
                 # a chain of identical units in series, first net to last
                 set count [dict get $sizing [string range $name 1 end]_units]
@@ -263,7 +277,10 @@ proc hydsize::write::bgr {sizing path} {
                 incr row 4
                 set column 0
             }
-            default {error "the block holds an unknown symbol $symbol"}
+            default {
+                if {![own $symbol]} {error "the block holds an unknown symbol $symbol"}
+                lappend lines {*}[place $x $y $symbol $nets "name=$name"]
+            }
         }
     }
     save $path $lines
@@ -299,9 +316,13 @@ proc hydsize::write::benches {sizingPath folder} {
         hydsize::numbers::positive $key [dict get $sizing $key]
     }
     set nodes [list [format ".nodeset v(vref)=%.4f" [dict get $sizing op_vref]]]
-    foreach net {vx vy} {lappend nodes [format ".nodeset v(xdut.%s)=%.4f" $net [dict get $sizing op_vbe]]}
-    foreach {net drop} $hydsize::block::below_vdd {lappend nodes ".nodeset v(xdut.$net)=\{vdd-$drop\}"}
-    lappend nodes ".nodeset v(xdut.ctrl1)=0" ".nodeset v(xdut.ctrl2)=0"
+    foreach net {vx vy} {
+        lappend nodes [format ".nodeset v(xdut.%s)=%.4f" [hydsize::block::node $net] [dict get $sizing op_vbe]]
+    }
+    foreach {net drop} $hydsize::block::below_vdd {
+        lappend nodes ".nodeset v(xdut.[hydsize::block::node $net])=\{vdd-$drop\}"
+    }
+    foreach net {xstart.ctrl1 ctrl2} {lappend nodes ".nodeset v(xdut.[hydsize::block::node $net])=0"}
 
     set decks [lsort [glob -nocomplain -directory $folder *.sp]]
     if {![llength $decks]} {error "$folder holds no bench deck"}

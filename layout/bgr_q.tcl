@@ -77,10 +77,21 @@ if {[lsearch -exact [cellname list allcells] npn13G2] < 0} {
 load bgr_q -silent
 snap internal
 
+# Use ids follow the schematic's numbering, so that each device in the GDS
+# carries its instance name.
+set q2 0
+set dummies 0
 for {set row 0} {$row < $side} {incr row} {
     for {set column 0} {$column < $side} {incr column} {
         box 0 0 0 0
         getcell npn13G2 child 0 0 parent [um [expr {$column * $pitch_x}]] [um [expr {$row * $pitch_y}]]
+        if {$row == $middle && $column == $middle} {
+            identify Q1
+        } elseif {[dummy $row $column]} {
+            identify QD[incr dummies]
+        } else {
+            identify Q2_[incr q2]
+        }
     }
 }
 

@@ -228,8 +228,11 @@ cellname create bgr_r
 load bgr_r
 
 # ARRAY
-# The first row of r_pattern is the top row.
+# The first row of r_pattern is the top row. Use ids count each group in
+# pattern order, as the schematic names its units (R1_1, ROUT_1, RD1).
 set positions [dict create]
+set unit_count [dict create]
+set dummies 0
 for {set row 0} {$row < $rows} {incr row} {
     set labels [lindex $sizing(r_pattern) $row]
     for {set col 0} {$col < $cols} {incr col} {
@@ -238,11 +241,14 @@ for {set row 0} {$row < $rows} {incr row} {
         getcell rppd_unit child 0 0 parent ${x}um ${y}um
         set label [lindex $labels $col]
         if {$label eq "d"} {
+            identify RD[incr dummies]
             set above [expr {$row == 0 ? $top_vss : [vss_y_below [expr {$row - 1}]]}]
             set below [vss_y_below $row]
             stub $row $col top $above
             stub $row $col bottom $below
         } else {
+            dict incr unit_count $label
+            identify [string toupper $label]_[dict get $unit_count $label]
             dict lappend positions $label [list $row $col]
         }
     }

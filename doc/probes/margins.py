@@ -2,7 +2,7 @@ import math
 import re
 import sys
 
-from probe_common import MOS, bgr_subcircuit
+from probe_common import MOS, bgr_subcircuit, elements, subcircuits
 
 NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
 PROBLEM = re.compile(
@@ -21,19 +21,18 @@ def fail(message):
 
 
 # DEVICES
-# Finds every device of the list in .subckt bgr and writes the deck with one
-# copy of its device block for each.
+# Finds every device of the list in .subckt bgr or in a cell below it, and
+# writes the deck with one copy of its device block for each.
 def devices(source, deck, work, *names):
     names = [name.upper() for name in names]
     if len(set(names)) != len(names):
         fail("a device is in the list twice")
     lines, start, end = bgr_subcircuit(fail, source)
+    cells = subcircuits(fail, source, lines)
 
     found = {}
-    for index in range(start + 1, end):
-        words = lines[index].split()
-        if not words or words[0][0] in "*.":
-            continue
+    paths = {}
+    for path, cell, index, words in elements(fail, source, lines, cells):
         name = words[0].upper()
         if name not in names:
             continue
@@ -43,6 +42,7 @@ def devices(source, deck, work, *names):
             fail(f"{source}: {words[0]} is no sg13_lv or sg13_hv MOS: {lines[index]}")
         connection = "diode" if words[1].lower() == words[2].lower() else "-"
         found[name] = (words[5].lower(), connection)
+        paths[name] = f"{path}{name.lower()}"
     missing = [name for name in names if name not in found]
     if missing:
         fail(f"{source}: no {' '.join(missing)} in .subckt bgr")
@@ -55,7 +55,7 @@ def devices(source, deck, work, *names):
     if block is None or "NAME" not in block.group(1) or "INSTANCE" not in block.group(1):
         fail(f"{deck} has no device block with NAME and INSTANCE")
     copies = "".join(
-        block.group(1).replace("INSTANCE", f"{name.lower()}.n{found[name][0]}").replace("NAME", name)
+        block.group(1).replace("INSTANCE", f"{paths[name]}.n{found[name][0]}").replace("NAME", name)
         for name in names
     )
     with open(f"{work}/deck.sp", "w") as out:

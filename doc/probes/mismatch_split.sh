@@ -19,7 +19,7 @@ cat > $f <<EOT
 .param vdd=1.2
 vdd vdd 0 1.2
 xdut vdd 0 vref bgr
-.nodeset v(vref)=0.8022 v(xdut.vx)=0.6574 v(xdut.vy)=0.6574 v(xdut.pg)={vdd-0.47} v(xdut.pc)={vdd-0.45} v(xdut.ax)={vdd-0.16} v(xdut.ay)={vdd-0.16} v(xdut.ao)={vdd-0.16} v(xdut.g)={vdd-0.52} v(xdut.ok)={vdd} v(xdut.ctrl1)=0 v(xdut.ctrl2)=0
+.nodeset v(vref)=0.8022 v(xdut.vx)=0.6574 v(xdut.vy)=0.6574 v(xdut.pg)={vdd-0.47} v(xdut.pc)={vdd-0.45} v(xdut.xmirror.ax)={vdd-0.16} v(xdut.xmirror.ay)={vdd-0.16} v(xdut.xmirror.ao)={vdd-0.16} v(xdut.g)={vdd-0.52} v(xdut.xstart.ok)={vdd} v(xdut.xstart.ctrl1)=0 v(xdut.ctrl2)=0
 .control
 setseed $6
 op

@@ -7,12 +7,12 @@ bgr output branch resistance
 .nodeset v(xdut.vy)=0.6574
 .nodeset v(xdut.pg)={vdd-0.47}
 .nodeset v(xdut.pc)={vdd-0.45}
-.nodeset v(xdut.ax)={vdd-0.16}
-.nodeset v(xdut.ay)={vdd-0.16}
-.nodeset v(xdut.ao)={vdd-0.16}
+.nodeset v(xdut.xmirror.ax)={vdd-0.16}
+.nodeset v(xdut.xmirror.ay)={vdd-0.16}
+.nodeset v(xdut.xmirror.ao)={vdd-0.16}
 .nodeset v(xdut.g)={vdd-0.52}
-.nodeset v(xdut.ok)={vdd-0}
-.nodeset v(xdut.ctrl1)=0
+.nodeset v(xdut.xstart.ok)={vdd-0}
+.nodeset v(xdut.xstart.ctrl1)=0
 .nodeset v(xdut.ctrl2)=0
 * END PARAMETERS
 
@@ -29,9 +29,9 @@ itest 0 vref dc 0 ac 1
 * the branch is what the impedance at vref holds beyond Rout.
 .control
 op
-let rout = v(vref) / @n.xdut.xmc3.nsg13_lv_pmos[ids]
-let cascode_vds = v(xdut.ao) - v(vref)
-let mirror_vds = v(vdd) - v(xdut.ao)
+let rout = v(vref) / @n.xdut.xmirror.xmc3.nsg13_lv_pmos[ids]
+let cascode_vds = v(xdut.xmirror.ao) - v(vref)
+let mirror_vds = v(vdd) - v(xdut.xmirror.ao)
 ac lin 1 1 1
 let z = real(v(vref))
 let branch_gohm = 1 / (1 / z - 1 / op1.rout) / 1e9

@@ -61,6 +61,62 @@ def bgr_subcircuit(fail, source):
     return lines, start, end
 
 
+# HIERARCHY
+# Every .subckt of the netlist by its lower-case name, as (header index, .ends
+# index, ports).
+def subcircuits(fail, source, lines):
+    found = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].lower() != ".subckt":
+            continue
+        if len(words) < 2:
+            fail(f"{source}: a .subckt line without a name: {line}")
+        name = words[1].lower()
+        if name in found:
+            fail(f"{source} holds two .subckt {words[1]}")
+        end = next((after for after in range(index + 1, len(lines)) if lines[after].lower().startswith(".ends")), None)
+        if end is None:
+            fail(f"{source}: .subckt {words[1]} has no .ends")
+        cut = next((at for at, word in enumerate(words) if word.lower() == "params:" or "=" in word), len(words))
+        found[name] = (index, end, [word.lower() for word in words[2:cut]])
+    return found
+
+
+# The cell of an instance line, if the netlist defines it, and its nets in
+# the order of the cell's ports.
+def cell_of(fail, source, words, cells):
+    if not words[0].lower().startswith("x"):
+        return None, []
+    names = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+    if not names or names[-1].lower() not in cells:
+        return None, []
+    cell = names[-1].lower()
+    nets = [word.lower() for word in names[:-1]]
+    if len(nets) != len(cells[cell][2]):
+        fail(f"{source}: {words[0]} joins {len(nets)} nets, but .subckt {cell} has {len(cells[cell][2])} ports")
+    return cell, nets
+
+
+# Every element line of bgr and of the cells below it as (path, cell, index,
+# words), path being the dotted instance names down to the line's cell. An
+# instance of a cell is listed and then walked into.
+def elements(fail, source, lines, cells, cell="bgr", path="", depth=0):
+    if depth > 20:
+        fail(f"{source}: the cells below bgr nest more than 20 deep")
+    start, end, _ = cells[cell]
+    found = []
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if not words or words[0][0] in "*.":
+            continue
+        found.append((path, cell, index, words))
+        inner, _ = cell_of(fail, source, words, cells)
+        if inner is not None:
+            found += elements(fail, source, lines, cells, inner, f"{path}{words[0].lower()}.", depth + 1)
+    return found
+
+
 # The probe scripts run "corners PROGRAM LIMITS CONFIG WORK MODELS [CORNER ...]",
 # and PROGRAM begins each error message.
 if __name__ == "__main__":

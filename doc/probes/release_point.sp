@@ -14,7 +14,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vss vss 0 0
 xdut vdd vss vref bgr
 cl vref 0 {cload}
-.save v(xdut.ok) v(vref) @q.xdut.xq.xq1.qnpn13g2[ic]
+.save v(xdut.xstart.ok) v(vref) @q.xdut.xq.xq1.qnpn13g2[ic]
 
 * MEASUREMENT
 * The release is the last rise of ok, and Q1's current there is given as a
@@ -23,7 +23,7 @@ cl vref 0 {cload}
 tran 0.1u $&stop_time 0 0.1u uic
 let ic = @q.xdut.xq.xq1.qnpn13g2[ic]
 let final = ic[length(ic) - 1]
-meas tran release when v(xdut.ok)=0.5 rise=LAST
+meas tran release when v(xdut.xstart.ok)=0.5 rise=LAST
 meas tran ic_release find @q.xdut.xq.xq1.qnpn13g2[ic] at=release
 let release_share_pct = ic_release / final * 100
 let release_us = release * 1e6

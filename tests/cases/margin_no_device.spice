@@ -1,4 +1,4 @@
-* XMC3 is placed in a cell that bgr instantiates, not in bgr itself.
+* XMC3 is in a cell of the netlist that bgr does not place.
 
 .subckt cascode d g s
 XMC3 d g s s sg13_lv_pmos w=1u l=4u ng=1 m=1
@@ -10,7 +10,6 @@ vctrl2 ctrl2 vss 0
 vgate g vss 0.6
 vdrain d vss 0.45
 XMN2 d g vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-xcas d g vdd cascode
 .ends
 
 * own nodesets, so those of the operating point bench are left out

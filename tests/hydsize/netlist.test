@@ -84,9 +84,15 @@ test netlist-built {the committed schematics netlist through the rule and hold w
     set copy [tree netlist-built]
     lassign [run_make $copy netlist] status output
     if {$status} {error $output}
-    concat [hydsize::netlist::check bgr_q [file join $copy build netlist bgr_q.spice] $sizing] \
-           [hydsize::netlist::check bgr_r [file join $copy build netlist bgr_r.spice] $sizing]
-} -result [list npn13G2 $devices rppd $units]
+    set counts {}
+    foreach cell {bgr_q bgr_r bgr_mirror bgr_ea bgr_bias bgr_start bgr} {
+        lappend counts [hydsize::netlist::check $cell [file join $copy build netlist $cell.spice] $sizing]
+    }
+    set counts
+} -result [list [list npn13G2 $devices] [list rppd $units] {sg13_lv_pmos 12 sg13_lv_nmos 6} \
+    {sg13_lv_nmos 9 sg13_lv_pmos 6} {sg13_lv_pmos 2 sg13_lv_nmos 2 rppd 80} \
+    {sg13_lv_pmos 10 sg13_lv_nmos 11 npn13G2 1 rppd 83} \
+    {bgr_q 1 bgr_r 1 bgr_bias 1 bgr_start 1 bgr_mirror 1 bgr_ea 1 cap_cmim 2 sg13_lv_pmos 30 sg13_lv_nmos 28 rppd 163 npn13G2 1}]
 
 test netlist-small {a hand-written netlist that matches the sizing passes} -body {
     hydsize::netlist::check bgr_r [case good_r] $small
@@ -123,7 +129,7 @@ test netlist-no-file {a netlist that is not there} -body {
 
 test netlist-unknown-cell {a cell the check does not know} -body {
     hydsize::netlist::check bgr_x [case good_r] $small
-} -returnCodes error -result {cell bgr_x is not one the netlist check knows (known: bgr_q bgr_r)}
+} -returnCodes error -result {cell bgr_x is not one the netlist check knows (known: bgr bgr_q bgr_r bgr_mirror bgr_ea bgr_bias bgr_start)}
 
 test netlist-missing-key {a sizing without the key the count needs} -body {
     set path [file join $folder no_pattern.tcl]
@@ -173,6 +179,103 @@ test netlist-block-swap {a block netlist with the pair's inputs swapped} -constr
 test netlist-block-core-cell {the bgr_r that the block netlist carries is checked as well} -constraints block -body {
     hydsize::netlist::check bgr [altered core $block {^(XR1_1 vx r1_1 vss rppd) w=0\.5e-6} {\1 w=1e-6}] $sizing
 } -returnCodes error -match glob -result {*core.spice line *: XR1_1 has w=1e-6, the sizing asks for 5e-07}
+
+# CELLS OF THE BLOCK
+# In the block netlist and in each cell's own netlist.
+proc built {cell} {
+    file join $::root build netlist $cell.spice
+}
+testConstraint cells [expr {[llength [lmap cell {bgr_mirror bgr_ea bgr_bias bgr_start} {
+    if {![file exists [built $cell]]} continue
+    set cell
+}]] == 4}]
+
+test netlist-block-mirror-ports {a block netlist whose bgr_mirror has vx and vy in the other order} -constraints block -body {
+    hydsize::netlist::check bgr [altered mirror_ports $block {^(\.subckt bgr_mirror vdd pg pc g) vx vy (vref vss)$} {\1 vy vx \2}] $sizing
+} -returnCodes error -match glob -result {*mirror_ports.spice line *: .subckt bgr_mirror has ports 'vdd pg pc g vy vx vref vss', not 'vdd pg pc g vx vy vref vss'}
+
+test netlist-cell-mirror-ports {the netlist of bgr_mirror with vx and vy in the other order} -constraints cells -body {
+    hydsize::netlist::check bgr_mirror [altered cell_ports [built bgr_mirror] {^(\.subckt bgr_mirror vdd pg pc g) vx vy (vref vss)$} {\1 vy vx \2}] $sizing
+} -returnCodes error -match glob -result {*cell_ports.spice line *: .subckt bgr_mirror has ports 'vdd pg pc g vy vx vref vss', not 'vdd pg pc g vx vy vref vss'}
+
+test netlist-block-moved {a block netlist with XMA1 taken out of bgr_ea and placed at the top of bgr} -constraints block -body {
+    set path [altered moved_out $block {^XMA1 [^\n]*\n} {}]
+    hydsize::netlist::check bgr [altered moved $path {^(xq vy vq2 vss bgr_q)$} "\\1\nXMA1 d1 vx t vss sg13_lv_nmos w=20u l=4u ng=1 m=1"] $sizing
+} -returnCodes error -match glob -result {*moved.spice line 5: 'sg13_lv_nmos' has no place in bgr}
+
+test netlist-block-moved-cell {a block netlist with XMA1 moved from bgr_ea into bgr_mirror} -constraints block -body {
+    set path [altered moved_cell_out $block {^XMA1 [^\n]*\n} {}]
+    hydsize::netlist::check bgr [altered moved_cell $path {^(XMNPC [^\n]*)$} "\\1\nXMA1 d1 vx t vss sg13_lv_nmos w=20u l=4u ng=1 m=1"] $sizing
+} -returnCodes error -match glob -result {*moved_cell.spice: .subckt bgr_mirror holds 7 sg13_lv_nmos, * asks for 6}
+
+test netlist-block-no-instance {a block netlist without the instance of bgr_start} -constraints block -body {
+    hydsize::netlist::check bgr [altered no_start $block {^xstart [^\n]*\n} {}] $sizing
+} -returnCodes error -match glob -result {*no_start.spice: .subckt bgr holds 0 bgr_start, * asks for 1}
+
+test netlist-block-instance-nets {a block netlist whose xea has vx and vy swapped} -constraints block -body {
+    hydsize::netlist::check bgr [altered ea_nets $block {^xea vdd vx vy } {xea vdd vy vx }] $sizing
+} -returnCodes error -match glob -result {*ea_nets.spice line *: xea joins 'vdd vy vx pg pc ctrl2 nbias vss', the device table joins 'vdd vx vy pg pc ctrl2 nbias vss'}
+
+test netlist-block-no-cell {a block netlist without the .subckt of bgr_bias} -constraints block -body {
+    hydsize::netlist::check bgr [altered no_bias $block {^\.subckt bgr_bias [^\n]*\n(?:[^.\n][^\n]*\n|\n)*\.ends\n} {}] $sizing
+} -returnCodes error -match glob -result {*no_bias.spice: no .subckt bgr_bias}
+
+test netlist-block-foreign-cell {a block netlist with a .subckt that the block does not know} -constraints block -body {
+    hydsize::netlist::check bgr [altered foreign_cell $block {^(\.subckt bgr_bias )} ".subckt bgr_spare a b\nXMS a b a a sg13_lv_pmos w=1u l=1u ng=1 m=1\n.ends\n\\1"] $sizing
+} -returnCodes error -match glob -result {*foreign_cell.spice line *: an unknown cell bgr_spare}
+
+test netlist-block-start-size {a block netlist with XMSK in bgr_start at one finger in place of three} -constraints block -body {
+    hydsize::netlist::check bgr [altered start_size $block {^(XMSK ck sn vss vss sg13_lv_nmos w=4u l=8u ng=1) m=3$} {\1 m=1}] $sizing
+} -returnCodes error -match glob -result {*start_size.spice line *: XMSK has m=1, the sizing asks for 3}
+
+test netlist-cell-start-size {the netlist of bgr_start with XMSK at one finger in place of three} -constraints cells -body {
+    hydsize::netlist::check bgr_start [altered cell_size [built bgr_start] {^(XMSK ck sn vss vss sg13_lv_nmos w=4u l=8u ng=1) m=3$} {\1 m=1}] $sizing
+} -returnCodes error -match glob -result {*cell_size.spice line *: XMSK has m=1, the sizing asks for 3}
+
+test netlist-block-models-swapped {a block netlist with the models of a pmos and an nmos of bgr_ea swapped} -constraints block -body {
+    set path [altered swap_n $block {^(XMA1 d1 vx t vss) sg13_lv_nmos } {\1 sg13_lv_pmos }]
+    hydsize::netlist::check bgr [altered swap_p $path {^(XMA3 d1 d1 vdd vdd) sg13_lv_pmos } {\1 sg13_lv_nmos }] $sizing
+} -returnCodes error -match glob -result {*swap_p.spice line *: XMA1 is a sg13_lv_pmos, the sizing makes it a sg13_lv_nmos}
+
+test netlist-block-garbled {a block netlist with a device line of bgr_ea cut after its nets} -constraints block -body {
+    hydsize::netlist::check bgr [altered garbled_line $block {^(XMA2 d2 vy t vss) sg13_lv_nmos [^\n]*$} {\1}] $sizing
+} -returnCodes error -match glob -result {*garbled_line.spice line *: 'vss' has no place in bgr_ea}
+
+test netlist-block-not-device {a block netlist with a line in bgr_bias that is no instance} -constraints block -body {
+    hydsize::netlist::check bgr [altered not_device $block {^(XMBP2 [^\n]*)$} "\\1\n= 4u"] $sizing
+} -returnCodes error -match glob -result {*not_device.spice line *: = is not an instance of a kit device or a cell}
+
+test netlist-block-continuation {a continuation line joins its device line, so a parameter there is checked} -constraints block -body {
+    hydsize::netlist::check bgr [altered continued $block {^(XMBP2 [^\n]*)$} "\\1\n+ nf=2"] $sizing
+} -returnCodes error -match glob -result {*continued.spice line *: XMBP2 sets nf, which the sizing does not}
+
+test netlist-block-stray-continuation {a continuation line with no device line before it} -constraints block -body {
+    hydsize::netlist::check bgr [altered stray $block {^(\.subckt bgr_bias [^\n]*)$} "\\1\n+ m=2"] $sizing
+} -returnCodes error -match glob -result {*stray.spice line *: '+ m=2' continues no device line}
+
+test netlist-cell-garbled {the netlist of bgr_ea with a device line cut after its nets} -constraints cells -body {
+    hydsize::netlist::check bgr_ea [altered cell_garbled [built bgr_ea] {^(XMA2 d2 vy t vss) sg13_lv_nmos [^\n]*$} {\1}] $sizing
+} -returnCodes error -match glob -result {*cell_garbled.spice line *: 'vss' has no place in bgr_ea}
+
+test netlist-cell-short {the netlist of bgr_bias one rppd unit short} -constraints cells -body {
+    hydsize::netlist::check bgr_bias [altered cell_short [built bgr_bias] {^XRB_80 [^\n]*\n} {}] $sizing
+} -returnCodes error -match glob -result {*cell_short.spice: .subckt bgr_bias holds 79 rppd, * asks for 80}
+
+test netlist-cell-other {the netlist of bgr_ea given as that of bgr_mirror} -constraints cells -body {
+    hydsize::netlist::check bgr_mirror [built bgr_ea] $sizing
+} -returnCodes error -match glob -result {*bgr_ea.spice line *: an unknown cell bgr_ea}
+
+test netlist-cell-no-ends {the netlist of bgr_mirror without its .ends} -constraints cells -body {
+    hydsize::netlist::check bgr_mirror [altered cell_no_ends [built bgr_mirror] {^\.ends$} {}] $sizing
+} -returnCodes error -match glob -result {*cell_no_ends.spice: .subckt bgr_mirror has no .ends}
+
+test netlist-cell-no-subckt {the netlist of bgr_mirror with its .subckt line commented out} -constraints cells -body {
+    hydsize::netlist::check bgr_mirror [altered cell_no_subckt [built bgr_mirror] {^(\.subckt bgr_mirror)} {*\1}] $sizing
+} -returnCodes error -match glob -result {*cell_no_subckt.spice line *: 'XM1 ax pg vdd vdd sg13_lv_pmos w=8u l=16u ng=1 m=5' stands outside every .subckt}
+
+test netlist-cell-missing {a cell netlist that is not there} -body {
+    hydsize::netlist::check bgr_start [file join $folder nosuch.spice] $sizing
+} -returnCodes error -match glob -result {*nosuch.spice: no netlist}
 
 set goodq [altered good_q [case short] {^XQ1 } "XQD8 vss vss vss vss npn13G2 Nx=1\nXQ1 "]
 
@@ -275,5 +378,31 @@ test netlist-make-pin-pitch {a bgr_q symbol at half its pin pitch fails the bloc
     list [expr {$status != 0}] [lsearch -inline -glob [split $output \n] {hydsize: *}] \
         [file exists [file join $copy build netlist bgr.spice]]
 } -match glob -result {1 {hydsize: build/netlist/bgr.spice line *: xq joins 'vy net1 vq2', the device table joins 'vy vq2 vss'} 0}
+
+# The same for a cell of the block, whose symbol is written from the
+# partition in block.tcl.
+test netlist-make-cell-pin-pitch {a bgr_mirror symbol at half its pin pitch fails the block's rule and leaves no netlist} -body {
+    set copy [tree netlist-cell-pitch]
+    lassign [run_make $copy build/netlist/bgr.spice] status output
+    if {$status} {error "the committed block did not build in $copy:\n$output"}
+    foreach path [files [file join $copy build]] {file mtime $path $::base}
+    set path [file join $copy design bgr bgr_mirror.sym]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set pairs {}
+    for {set old 20} {$old <= 140} {incr old 20} {
+        set new [expr {$old / 2}]
+        lappend pairs "-62.5 [expr {$old - 2.5}] -57.5 [expr {$old + 2.5}]" "-62.5 [expr {$new - 2.5}] -57.5 [expr {$new + 2.5}]" \
+            "-60 $old -40 $old" "-60 $new -40 $new"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [string map $pairs $text]
+    close $handle
+    file mtime $path [expr {$::base + 50}]
+    lassign [run_make $copy build/netlist/bgr.spice] status output
+    list [expr {$status != 0}] [lsearch -inline -glob [split $output \n] {hydsize: *}] \
+        [file exists [file join $copy build netlist bgr.spice]]
+} -match glob -result {1 {hydsize: build/netlist/bgr.spice line *: xmirror joins 'vdd * pg *', the device table joins 'vdd pg pc g vx vy vref vss'} 0}
 
 cleanupTests

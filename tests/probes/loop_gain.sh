@@ -70,6 +70,19 @@ for loop in main reg; do
 done
 finish
 
+# The same loops with their load sides in a cell that bgr places once.
+study cells --loop main --loop reg --temp 27 "$cases/loop_cells.spice"
+expect_status 0
+for loop in main reg; do
+    expect_value $loop tt 27 1p pm_deg 89.573 91.573
+    expect_value $loop tt 27 1p ugf_hz 98970 100970
+    expect_value $loop tt 27 1p gain_1hz_db 33.88 34.08
+    expect_value $loop tt 27 1p gm_db -
+    expect_value $loop tt 27 1p falls 1 1
+done
+expect_text "loop reg cut at g: driver side xmirror.r1b gdrive2 c1b; load side xmirror.XMC3"
+finish
+
 # The last of two falls through 1 sets PM and the unity-gain frequency.
 study two_falls --loop reg --temp 27 "$cases/loop_two_falls.spice"
 expect_status 0
@@ -157,6 +170,21 @@ finish
 study extra_gate --loop reg --temp 27 "$cases/loop_extra_gate.spice"
 expect_status 1
 expect_text "the gate of XMX is on g"
+finish
+
+study cell_gate --loop reg --temp 27 "$cases/loop_cell_gate.spice"
+expect_status 1
+expect_text "the gate of xmirror.XMX is on g"
+finish
+
+study cell_twice --loop reg --temp 27 "$cases/loop_cell_twice.spice"
+expect_status 1
+expect_text "XMC3 is there twice"
+finish
+
+study cell_deep --loop reg --temp 27 "$cases/loop_cell_deep.spice"
+expect_status 1
+expect_text "xmirror.xcascode.XMC3 sits two cells below bgr"
 finish
 
 study crash --loop reg --temp 27 "$cases/loop_crash.spice"

@@ -69,6 +69,13 @@ expect_status 0
 expect_least "least XMA1 -0.5 tt 27 lin -" "least XMA2 0.5 tt 27 sat -"
 finish
 
+# A device in a cell below bgr is probed by its path through the instance.
+study in_cell --temp 27 --device XMN2 --device XMC3 "$cases/margin_in_cell.spice"
+expect_status 0
+expect_row tt 27 XMC3 "750.0 237.9 512.1 sat -"
+grep -qF '@n.xdut.xcas.xmc3.nsg13_lv_pmos[vds]' "$work/in_cell/deck.sp" || errors+=("the deck does not probe xcas.xmc3")
+finish
+
 # LIVE OPERATING POINT
 # Each limit just inside and just past.
 for case in live_low_in live_high_in; do
@@ -94,6 +101,11 @@ finish
 study no_device --temp 27 --device XMN2 --device XMC3 "$cases/margin_no_device.spice"
 expect_status 1
 expect_text "no XMC3 in .subckt bgr"
+finish
+
+study cell_twice --temp 27 --device XMN2 --device XMC3 "$cases/margin_cell_twice.spice"
+expect_status 1
+expect_text "XMC3 is there twice"
 finish
 
 study not_mos --temp 27 --device XMN2 --device XMC3 "$cases/margin_not_mos.spice"

@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 ```
 make          # characterise (when the kit or the script changed), size, write, netlist, lay out
-make test     # hydsize's tcltest suite, the bench and probe tests, then signoff run signoff/bgr.toml
+make test     # hydsize's tcltest suite, the bench, probe and centroid tests, the centroid report, then signoff run signoff/bgr.toml
 ```
 
 `.ci/run` installs what is missing and runs both.
@@ -22,7 +22,7 @@ make test     # hydsize's tcltest suite, the bench and probe tests, then signoff
 | tclsh 8.6 with tcllib and tcltest | hydsize and its tests |
 | ngspice | device characterisation and test runs |
 | xschem | netlists of the schematics, in batch |
-| KLayout | the kit's PCells (npn13G2, rppd) as GDS |
+| KLayout | the kit's PCells (npn13G2, rppd, nmos, pmos) as GDS, and the centroid report of the matched groups |
 | Magic | the cell layouts |
 | signoff | the project's sign-off: DRC, LVS, extraction, specification rows and planted faults |
 | IHP SG13G2 kit | under `$PDK_ROOT` (default /opt/pdk) |
@@ -42,7 +42,7 @@ bin/hydsize compare [--values FILE[,FILE...]] [--netlist schematic|extracted]
 
 hydsize, like the Makefile, looks for the kit under `$PDK_ROOT` and takes /opt/pdk where it is not set. `netlist` checks a netlist that xschem wrote against the sizing and the block's device table: the ports of each cell, every instance's nets in pin order, its model and its geometry (w, l, ng and m of a MOS device, w, l, m and b of an rppd unit, Nx of an npn13G2). The Makefile runs it after every netlist.
 
-`characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners, every sg13_lv geometry of the block at the five MOS corners and three temperatures, and cap_cmim at the three cap corners. It writes `hydsize/tech/sg13g2.tcl`. `predict` prints every figure of the specification at every corner and temperature with the saturation margins, and `compare` prints them beside the figures of `signoff sim`. doc/hydsize.md describes both and holds the comparison of one run. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates `design/bgr/bgr_q.sch`, `design/bgr/bgr_r.sch`, their symbols and the whole block `design/bgr/bgr.sch` from it, and with `--benches` it writes the `.nodeset` lines of each bench's parameter block from the predicted operating point. A deck that runs a `uic` transient gets none, because ngspice copies nodesets into the starting state of such a run. All generated files are committed, and the Makefile runs `write` with `--benches benches`.
+`characterise` runs one diode-connected npn13G2 from 10 nA to 3 uA and rppd of three lengths, from -40 C to 100 C, at the typical and both extreme hbt and res corners, every sg13_lv geometry of the block at the five MOS corners and three temperatures, and cap_cmim at the three cap corners. It writes `hydsize/tech/sg13g2.tcl`. `predict` prints every figure of the specification at every corner and temperature with the saturation margins, and `compare` prints them beside the figures of `signoff sim`. doc/hydsize.md describes both and holds the comparison of one run. `size` reads the target table and writes `design/bgr/sizing.tcl`. `write` generates the core cells `design/bgr/bgr_q.sch` and `design/bgr/bgr_r.sch`, the MOS cells `bgr_mirror`, `bgr_ea`, `bgr_bias` and `bgr_start`, their symbols and the whole block `design/bgr/bgr.sch` from it, and with `--benches` it writes the `.nodeset` lines of each bench's parameter block from the predicted operating point. A deck that runs a `uic` transient gets none, because ngspice copies nodesets into the starting state of such a run. All generated files are committed, and the Makefile runs `write` with `--benches benches`.
 
 The target table has one row a quantity, `name value unit`, with plain decimal numbers.
 

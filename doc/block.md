@@ -1,6 +1,6 @@
 # The bgr block
 
-The block is drawn by `hydsize write` from the device table in `hydsize/block.tcl` and the sizes in `design/bgr/sizing.tcl`, so `design/bgr/bgr.sch` is generated and never edited by hand. Net names below are those of the schematic, so a bench can probe them as `v(xdut.NET)`.
+The block is drawn by `hydsize write` from the device table in `hydsize/block.tcl` and the sizes in `design/bgr/sizing.tcl`, so `design/bgr/bgr.sch` and its four MOS cells are generated and never edited by hand. Net names below are those of the schematic. A net that joins cells is probed as `v(xdut.NET)`, and a net inside a cell through the cell's instance, as in `v(xdut.xmirror.ax)` (instances xmirror, xea, xbias and xstart; `doc/cells.md` lists what each holds).
 
 | Port | Type | Description |
 |---|---|---|
