@@ -72,14 +72,14 @@ pmos devices sit in NWells with an ntap ring, nmos devices inside a ptap ring on
 
 ### Size and ports
 
-From run "cells drc lvs 2026-12-23": `signoff run` with `--only drc,lvs` on the six cells of `[library]`, checked against the netlists that xschem wrote. Every cell is clean in the kit's DRC deck and matches its schematic in LVS. Positions are in um from the cell's origin.
+From `signoff run signoff/bgr.toml` in `.ci/run` on a fresh clone of commit fa242c6 (run "ci 2026-12-24 issue 9"). Every cell is clean in the kit's DRC deck, matches the netlist that xschem wrote in LVS, and is extracted with capacitance only. Positions are in um from the cell's origin.
 
-| Cell | Size | Area | LVS |
-|---|---|---|---|
-| bgr_mirror | 126.95 x 67.28 um | 8,541.2 um2 | 18 devices, 8 ports |
-| bgr_ea | 99.96 x 34.29 um | 3,427.6 um2 | 15 devices, 8 ports |
-| bgr_bias | 41.99 x 51.98 um | 2,182.6 um2 | 84 devices, 4 ports |
-| bgr_start | 62.98 x 57.70 um | 3,633.6 um2 | 105 devices, 7 ports |
+| Cell | Size | Area | Wiring capacitance | LVS |
+|---|---|---|---|---|
+| bgr_mirror | 126.95 x 67.28 um | 8,541.2 um2 | 913.4 fF | 18 devices, 8 ports |
+| bgr_ea | 99.96 x 34.29 um | 3,427.6 um2 | 258.5 fF | 15 devices, 8 ports |
+| bgr_bias | 41.99 x 51.98 um | 2,182.6 um2 | 157.5 fF | 84 devices, 4 ports |
+| bgr_start | 62.98 x 57.70 um | 3,633.6 um2 | 283.6 fF | 105 devices, 7 ports |
 
 | Cell | Ports |
 |---|---|
@@ -92,7 +92,7 @@ The four cells take 17,785 um2 against the 3,000 um2 that the area budget of the
 
 ### Matched groups
 
-`layout/centroid.py` reads the built GDS of each cell. Every device is a named instance (Magic's use id, which it writes as GDS property 61): a unit of member X is `X` or `X_k`, a dummy is the group's prefix and a number. A device's position is the centre of its instance's bounding box, and a group's array centre is the centre of the box around all its instances, dummies included. A member whose centroid lies more than 0.005 um (one grid step) from the array centre is off centre, and so is a group with fewer than two dummies. `make test` runs the report on every cell with a matched group and fails on either.
+`layout/centroid.py` reads the built GDS of each cell. Every device is a named instance (Magic's use id, which it writes as GDS property 61): a unit of member X is `X` or `X_k`, a dummy is the group's prefix and a number. A device's position is the centre of its instance's bounding box, and a group's array centre is the centre of the box around all its instances, dummies included. A member whose centroid lies more than 0.005 um (one grid step) from the array centre is off centre, and so is a group with fewer than two dummies. `make test` runs the report on every cell with a matched group and fails on either. The table is its output in run "ci 2026-12-24 issue 9".
 
 | Cell | Group | Arrangement | Dummies | Worst offset |
 |---|---|---|---|---|

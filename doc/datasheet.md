@@ -31,6 +31,21 @@ Worst value over the eight corners and three temperatures, with the corner where
 | drift_mismatch (stretch) | at most 40 ppm/C, 30 samples | 123 ppm/C, 12 samples above 40 | tt, sample 24 | missed |
 | area (stretch) | at most 20,000 um2 | not measured | no layout | |
 
+The block was then split into four MOS cells with the same devices and nets (doc/cells.md). The `.ci/run` on a fresh clone of commit fa242c6 (run "ci 2026-12-24 issue 9", 1179 s) met every binding row on the schematic again, with the same verdict. Its worst figures equal those above in the printed digits, except for these.
+
+| Row | Worst in run "ci 2026-12-24 issue 9" | Where |
+|---|---|---|
+| line_regulation | 1.63 mV/V (1.52 mV/V at the same corner before) | fast, 100 C |
+| startup_mismatch_cold | 5.1 us | slow, 100 us ramp, sample 28 |
+| startup_mismatch_hot | 14.7 us | fast, 1 us ramp, sample 8 |
+| ringing (project, stretch with a goal) | 0.044 uV | sf, -40 C |
+| vref_spread (stretch) | 0.0176 | tt, 30 samples |
+| drift_mismatch (stretch) | 127 ppm/C, 13 samples above 40 | tt, sample 24 |
+
+The subcircuits change the order of the netlist's nodes. At fast, 100 C only the first point of the line sweep moves, by about 26 uV, which lies within the simulator's relative tolerance of 1e-4, and with a tolerance of 1e-6 the flat and the split netlist agree within 0.01% (1.52453 and 1.52464 mV/V, run "split reltol 2026-12-23", outside signoff). The ringing figures are nV-level remainders of a settled block and move with the node order too. The mismatch samples differ because ngspice draws the random values in device order.
+
+The node order also decides whether two HBT transients finish. With the capacitors placed after the four cells, the start-up at fast, -40 C with the 1 us ramp stopped on "Timestep too small" at Q1 (run "spec split 2026-12-23 capacitors last"), and the flat netlist with its lines in that order stopped the same way. With the capacitors first, `tests/benches/restart.sh` stopped at tt. The order `xq xr xbias xstart xmirror xea xcea xccg` in `hydsize/block.tcl` gets both through, but it was found by trial, so the start-up bench stays sensitive to the simulator's step control at the self-heating node.
+
 The spread of vref comes mostly from the HBTs. In run "mismatch split 2026-12-23" (`doc/probes/mismatch_split.sh`, 16 seeds of the tt operating point each, mismatch on one kind of device at a time, on the block before its loops were compensated) the sigma of vref was 10.5 mV with HBT mismatch alone, 5.4 mV with MOS mismatch alone and 0.8 mV with resistor mismatch alone. Q1 is a single npn13G2, so its VBE mismatch against the Q2 array reaches vref through the core's gain. With MOS mismatch alone and one set of 16 seeds (run "mismatch split 2026-12-23 compensated"), the compensated block spreads vref by 4.30 mV against 3.87 mV before compensation.
 
 The supply rejection at slow_rlow, 100 C and the noise at slow, 100 C have the least margin. The output stack has only 0.28 V at 1.08 V, so at 100 C the output cascode runs inside its knee and the regulation loop's gain at 1 kHz holds the rejection. The mirror units run near their knee, and their channel noise is what a lower current density would have bought back. Drift has 5.4 ppm/C of margin at slow_rlow, where the core alone is predicted at 38.2 ppm/C. Before the regulation loop's mirror was rebuilt, an input cascode in its triode region bent that mirror's ratio with temperature and happened to take 3 to 5 ppm/C off both tilted corners (31.1 and 29.3 ppm/C in schematic run 3).
