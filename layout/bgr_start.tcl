@@ -440,21 +440,7 @@ set inner_left [expr {$left + $ring_width}]
 set inner_right [expr {$right - $ring_width}]
 set inner_bottom [expr {$bottom + $ring_width}]
 set inner_top [expr {$ring_top - $ring_width}]
-foreach {x1 y1 x2 y2} [list $left $bottom $inner_left $ring_top \
-        $inner_right $bottom $right $ring_top \
-        $inner_left $bottom $inner_right $inner_bottom \
-        $inner_left $inner_top $inner_right $ring_top] {
-    rect psd $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-}
-set contact_left [expr {$left + 0.17}]
-set contact_right [expr {$right - 0.17}]
-set contact_bottom [expr {$bottom + 0.17}]
-set contact_top [expr {$ring_top - 0.17}]
-rect psc $contact_left $contact_bottom [expr {$contact_left + 0.16}] $contact_top
-rect psc [expr {$contact_right - 0.16}] $contact_bottom $contact_right $contact_top
-rect psc [expr {$contact_left + 0.50}] $contact_bottom [expr {$contact_right - 0.50}] [expr {$contact_bottom + 0.16}]
-rect psc [expr {$contact_left + 0.50}] [expr {$contact_top - 0.16}] [expr {$contact_right - 0.50}] $contact_top
+ring p $inner_left $inner_bottom $inner_right $inner_top $ring_width
 rect m1 $right [expr {$q_y - 0.50}] [expr {$n_inner_right + 0.10}] [expr {$q_y + 0.50}]
 
 # collector and base up to Metal3 beside the emitter, emitter down in Metal2
