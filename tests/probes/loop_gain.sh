@@ -59,27 +59,25 @@ expect_least() {
 
 # CLOSED-FORM RESULT
 # The case file works out PM 90.573 deg at 99.97 kHz and T0 = 50.
+expect_two_pole() {
+    for loop in main reg; do
+        expect_value $loop tt 27 1p pm_deg 89.573 91.573
+        expect_value $loop tt 27 1p ugf_hz 98970 100970
+        expect_value $loop tt 27 1p gain_1hz_db 33.88 34.08
+        expect_value $loop tt 27 1p gm_db -
+        expect_value $loop tt 27 1p falls 1 1
+    done
+}
+
 study two_pole --loop main --loop reg --temp 27 "$cases/loop_two_pole.spice"
 expect_status 0
-for loop in main reg; do
-    expect_value $loop tt 27 1p pm_deg 89.573 91.573
-    expect_value $loop tt 27 1p ugf_hz 98970 100970
-    expect_value $loop tt 27 1p gain_1hz_db 33.88 34.08
-    expect_value $loop tt 27 1p gm_db -
-    expect_value $loop tt 27 1p falls 1 1
-done
+expect_two_pole
 finish
 
 # The same loops with their load sides in a cell that bgr places once.
 study cells --loop main --loop reg --temp 27 "$cases/loop_cells.spice"
 expect_status 0
-for loop in main reg; do
-    expect_value $loop tt 27 1p pm_deg 89.573 91.573
-    expect_value $loop tt 27 1p ugf_hz 98970 100970
-    expect_value $loop tt 27 1p gain_1hz_db 33.88 34.08
-    expect_value $loop tt 27 1p gm_db -
-    expect_value $loop tt 27 1p falls 1 1
-done
+expect_two_pole
 expect_text "loop reg cut at g: driver side xmirror.r1b gdrive2 c1b; load side xmirror.XMC3"
 finish
 
