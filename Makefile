@@ -118,6 +118,9 @@ test: layout
 	klayout -zz -r tests/layout/centroid_test.py || status=1; \
 	klayout -zz -r layout/centroid.py -rd cells="$(CENTROID_CELLS)" -rd layout=$(BUILD)/layout/{cell}.gds \
 	    -rd report=$(BUILD)/layout/centroid.txt || status=1; \
+	klayout -zz -r tests/layout/wide_space_test.py || status=1; \
+	klayout -zz -r layout/wide_space.py -rd cells="$(LAYOUT_CELLS)" -rd layout=$(BUILD)/layout/{cell}.gds \
+	    -rd report=$(BUILD)/layout/wide_space.txt || status=1; \
 	signoff run signoff/bgr.toml || status=1; \
 	exit $$status
 

@@ -104,7 +104,7 @@ set well_margin 0.31         ;# NWell beyond an ntap ring, as ring draws it
 set gate_clearance 0.25      ;# poly contact to the top of a ring
 set group_gap 1.80           ;# NWells of different nets (NW.b1)
 set track_pitch 0.62
-set track_half 0.20
+set track_half 0.19          ;# Metal2 tracks 0.38 um wide, 0.24 um apart (M2.e)
 set track_clearance 0.41     ;# pad edge to the centre of a track
 set track_separation 1.00    ;# two nets sharing one track
 set trunk_start -1.00

@@ -2,7 +2,7 @@
 
 `bgr` is a low-noise current-mode bandgap reference on IHP SG13G2. It gives vref near 800 mV from a 1.2 V supply (1.08 V to 1.32 V). The topology follows the thesis "Bandgap reference and Low Dropout Regulators (LDOs) for sensors and IoT systems in deep sub-micron CMOS technologies", sections 3.2 to 3.4. `hydsize` is the Tcl tool that sizes it. It characterises the kit's devices in ngspice, solves the core from a target table, writes the sizes into the xschem schematics, and prints its predicted figures.
 
-The specification is `signoff/bgr.limits.toml`, a copy of the locked file. Open items stand in `signoff/pending`, which CI prints.
+The specification is `signoff/bgr.limits.toml`, a copy of the locked file. Open items stand in `signoff/pending`, which CI prints. Breaks of the kit's rules or of the project's limits that signoff does not show stand in `doc/known_issues.md`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 ```
 make          # characterise (when the kit or the script changed), size, write, netlist, lay out
-make test     # hydsize's tcltest suite, the bench, probe and centroid tests, the centroid report, then signoff run signoff/bgr.toml
+make test     # hydsize's tcltest suite, the bench, probe, centroid and wide-space tests, the centroid report, the wide-space check, then signoff run signoff/bgr.toml
 ```
 
 `.ci/run` installs what is missing and runs both.
@@ -22,7 +22,7 @@ make test     # hydsize's tcltest suite, the bench, probe and centroid tests, th
 | tclsh 8.6 with tcllib and tcltest | hydsize and its tests |
 | ngspice | device characterisation and test runs |
 | xschem | netlists of the schematics, in batch |
-| KLayout | the kit's PCells (npn13G2, rppd, nmos, pmos) as GDS, and the centroid report of the matched groups |
+| KLayout | the kit's PCells (npn13G2, rppd, nmos, pmos) as GDS, the centroid report of the matched groups, and the wide-space check, which stands in for rules that the kit's DRC deck does not measure |
 | Magic | the cell layouts |
 | signoff | the project's sign-off: DRC, LVS, extraction, specification rows and planted faults |
 | IHP SG13G2 kit | under `$PDK_ROOT` (default /opt/pdk) |

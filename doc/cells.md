@@ -72,11 +72,11 @@ pmos devices sit in NWells with an ntap ring, nmos devices inside a ptap ring on
 
 ### Size and ports
 
-From `signoff run signoff/bgr.toml` in `.ci/run` on a fresh clone of commit fa242c6 (run "ci 2026-12-24 issue 9"). Every cell is clean in the kit's DRC deck, matches the netlist that xschem wrote in LVS, and is extracted with capacitance only. Positions are in um from the cell's origin.
+From `signoff run signoff/bgr.toml` in `.ci/run` on a fresh clone of main (run "ci 2026-12-25 issue 24"). Every cell is clean in the kit's DRC deck and in `layout/wide_space.py` (below), matches the netlist that xschem wrote in LVS, and is extracted with capacitance only. Positions are in um from the cell's origin.
 
 | Cell | Size | Area | Wiring capacitance | LVS |
 |---|---|---|---|---|
-| bgr_mirror | 126.95 x 67.28 um | 8,541.2 um2 | 913.4 fF | 18 devices, 8 ports |
+| bgr_mirror | 126.95 x 67.28 um | 8,541.2 um2 | 878.1 fF | 18 devices, 8 ports |
 | bgr_ea | 99.96 x 34.29 um | 3,427.6 um2 | 258.5 fF | 15 devices, 8 ports |
 | bgr_bias | 41.99 x 51.98 um | 2,182.6 um2 | 157.5 fF | 84 devices, 4 ports |
 | bgr_start | 62.98 x 57.70 um | 3,633.6 um2 | 283.6 fF | 105 devices, 7 ports |
@@ -89,6 +89,10 @@ From `signoff run signoff/bgr.toml` in `.ci/run` on a fresh clone of commit fa24
 | bgr_start | all on Metal3 at the top edge (y 57.37): vdd 5.81, pbias 31.55, vss 27.15, nbias 37.93, ctrl2 47.69, pg 48.21, vy 56.35 |
 
 The four cells take 17,785 um2 against the 3,000 um2 that the area budget of the plan leaves them. The gate area of the sizing alone is 3,452 um2 (2,196 um2 in bgr_mirror, where the 8/16 um mirror units carry the low current noise), and the rppd chains take 1,166 um2 of bgr_bias and 1,184 um2 of bgr_start (the boxes around their units). The locked list of open items takes no row for a budget of the plan, so the miss is recorded here. The stretch area row of 20,000 um2 is judged on the whole block once it is laid out, and the six cells already take 28,600 um2.
+
+### Space beside wide metal
+
+The kit's rules M1.e and Mn.e ask for more space beside a line wider than 0.30 um (Metal1) or 0.39 um (Metal2 to Metal5) over a parallel run of more than 1.0 um: 0.22 um and 0.24 um. M1.f and Mn.f ask for 0.60 um beside a line wider than 10 um over more than 10 um. The kit's deck does not measure two lines that are both above the threshold (doc/known_issues.md), so `layout/wide_space.py` measures these rules on every cell, and `make test` fails on a violation. The Metal2 tracks of `bgr_mirror` are 0.38 um wide at a 0.62 um pitch, so they are 0.24 um apart and no track is above the 0.39 um threshold.
 
 ### Matched groups
 
