@@ -4,8 +4,10 @@
 # The kit's KLayout deck, which signoff runs, measures these rules as the
 # separation between all metal and the wide part of it. KLayout's separation
 # check skips two shapes that are both on the wide layer, so two lines that
-# are both wider than the threshold are never measured (IHP-Open-PDK issue
-# 1222). This check stands in for those rules until the deck measures them.
+# are both wider than the threshold are not measured (the kit's open issue
+# "[KLayout][DRC] Mn.{e,f}: doesn't account for spacing between metals that
+# reach width threshold"). This check stands in for those rules until the
+# deck measures them.
 #
 #   klayout -zz -r layout/wide_space.py -rd cells="bgr_q bgr_mirror" \
 #       [-rd layout=build/layout/{cell}.gds] [-rd rules=FILE] [-rd report=FILE]
