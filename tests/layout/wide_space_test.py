@@ -338,6 +338,16 @@ class WideSpace(unittest.TestCase):
                     json.dump({"drc_rules": values}, handle)
                 self.fails("cell", gds, message + ", not a positive number", rules=rules)
 
+    def test_no_pdk_root(self):
+        gds = self.path("test.gds")
+        write_gds(gds, {"cell": []})
+        saved = os.environ.pop("PDK_ROOT", None)
+        try:
+            self.fails("cell", gds, r"PDK_ROOT is not set and no rule file is given")
+        finally:
+            if saved is not None:
+                os.environ["PDK_ROOT"] = saved
+
     def test_no_rule_table(self):
         gds = self.path("test.gds")
         write_gds(gds, {"cell": []})
